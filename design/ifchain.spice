@@ -1,0 +1,45 @@
+.subckt ifchain inp inn iref en pre rel det det_ref vdd vss
+
+* CONTROL BUFFERS
+Xcontrol en pre rel en_o en_b pre_o pre_b rel_o rel_b vdd vss control
+
+* INPUT COUPLING
+XCinp inp in1p cap_cmim w=32.7u l=32.7u $ 1.6 pF, 12 x stage1 input
+XCinn inn in1n cap_cmim w=32.7u l=32.7u $ matches XCinp
+
+* GAIN STAGES
+Xstage1 in1p in1n out1p out1n en_o en_b pre_o pre_b vdd vss stage1
+XCc1p out1p in2p cap_cmim w=23.1u l=23.1u $ 0.8 pF, 20 x stage2 input
+XCc1n out1n in2n cap_cmim w=23.1u l=23.1u $ matches XCc1p
+Xstage2 in2p in2n out2p out2n en_o en_b pre_o pre_b vdd vss stage2
+XCc2p out2p in3p cap_cmim w=18.3u l=18.3u $ 0.5 pF, 20 x stage3 input
+XCc2n out2n in3n cap_cmim w=18.3u l=18.3u $ matches XCc2p
+Xstage3 in3p in3n out3p out3n en_o en_b pre_o pre_b vdd vss stage3
+XCc3p out3p in4p cap_cmim w=18.3u l=18.3u $ 0.5 pF, 20 x stage3 input
+XCc3n out3n in4n cap_cmim w=18.3u l=18.3u $ matches XCc3p
+Xstage4 in4p in4n out4p out4n en_o en_b pre_o pre_b vdd vss stage3
+XCc4p out4p in5p cap_cmim w=23.1u l=23.1u $ 0.8 pF, 20 x stage5 input
+XCc4n out4n in5n cap_cmim w=23.1u l=23.1u $ matches XCc4p
+Xstage5 in5p in5n out5p out5n en_o en_b pre_o pre_b vdd vss stage5
+
+* DETECTOR
+Xrectifier out5p out5n tail tail_ref rel_o rel_b det det_ref vdd vss rectifier
+Xbias iref en_o en_b tail tail_ref vss bias_mirror
+
+* WIRE LOAD
+Cwire_en_b en_b vss 30f $ estimated wire load, runs along all five stages
+Cwire_en_o en_o vss 30f $ estimated wire load
+Cwire_pre_o pre_o vss 30f $ estimated wire load
+Cwire_pre_b pre_b vss 30f $ estimated wire load
+Cwire_out1p out1p vss 5f $ estimated wire load, stage to coupling capacitor
+Cwire_out1n out1n vss 5f $ estimated wire load, stage to coupling capacitor
+Cwire_out2p out2p vss 5f $ estimated wire load, stage to coupling capacitor
+Cwire_out2n out2n vss 5f $ estimated wire load, stage to coupling capacitor
+Cwire_out3p out3p vss 5f $ estimated wire load, stage to coupling capacitor
+Cwire_out3n out3n vss 5f $ estimated wire load, stage to coupling capacitor
+Cwire_out4p out4p vss 5f $ estimated wire load, stage to coupling capacitor
+Cwire_out4n out4n vss 5f $ estimated wire load, stage to coupling capacitor
+Cwire_out5p out5p vss 10f $ estimated wire load, stage5 to rectifier
+Cwire_out5n out5n vss 10f $ estimated wire load, stage5 to rectifier
+
+.ends ifchain

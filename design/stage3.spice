@@ -1,0 +1,43 @@
+.subckt stage3 inp inn outp outn en en_b pre pre_b vdd vss
+
+* HEADER
+XMhead vddi en_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.7u ps=21.4u $ drops about 30 mV at 0.14 mA, tt
+
+* MAIN INVERTERS
+XMmain_np outp inp vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ quarter of stage1, noise no longer matters here
+XMmain_pp outp inp vddi vdd sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u $ twice the NMOS puts the trip point near 0.52 V
+XMmain_nn outn inn vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ matches the other side
+XMmain_pn outn inn vddi vdd sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u $ matches the other side
+
+* COMMON-MODE CONTROL
+XMself_np outp outp vss vss sg13_lv_nmos w=1.1u l=0.3u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u $ with the cross pair gives 8.5 dB
+XMself_pp outp outp vddi vdd sg13_lv_pmos w=2.2u l=0.3u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u $ same ratio as the main inverter
+XMself_nn outn outn vss vss sg13_lv_nmos w=1.1u l=0.3u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u $ matches the other side
+XMself_pn outn outn vddi vdd sg13_lv_pmos w=2.2u l=0.3u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u $ same ratio as the main inverter
+XMcross_np outn outp vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ latch margin about 12 dB
+XMcross_pp outn outp vddi vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same ratio as the main inverter
+XMcross_nn outp outn vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ matches the other side
+XMcross_pn outp outn vddi vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same ratio as the main inverter
+
+* BIAS FEEDBACK
+XRfp outp rfp vss rppd w=0.5u l=576.9u b=0 $ 300 kohm with Cc2 or Cc3 keeps the corner below 5 MHz
+XMfb_np rfp en inp vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ opens in sleep to keep the coupling charge
+XMfb_pp rfp en_b inp vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ conducts near mid-rail at slow_cold
+XRfn outn rfn vss rppd w=0.5u l=576.9u b=0 $ matches the other side
+XMfb_nn rfn en inn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
+XMfb_pn rfn en_b inn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
+
+* PRECHARGE
+XMpre_np outp pre inp vss sg13_lv_nmos w=0.7u l=0.3u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u $ scaled with the input capacitance
+XMpre_pp outp pre_b inp vdd sg13_lv_pmos w=1.4u l=0.3u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ twice the NMOS, balances charge injection
+XMpre_nn outn pre inn vss sg13_lv_nmos w=0.7u l=0.3u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u $ matches the other side
+XMpre_pn outn pre_b inn vdd sg13_lv_pmos w=1.4u l=0.3u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ matches the other side
+
+* WIRE LOAD
+Cwire_outp outp vss 5f $ estimated wire load
+Cwire_outn outn vss 5f $ estimated wire load
+Cwire_inp inp vss 3f $ estimated wire load
+Cwire_inn inn vss 3f $ estimated wire load
+Cwire_vddi vddi vss 10f $ estimated wire load, virtual supply rail
+
+.ends stage3

@@ -1,0 +1,8 @@
+from .files import MeasureError, read_settled, read_wrdata
+from .measure import (band_min_db, envelope, noise_average, ppm_decode, settle_time,
+                      startup_time, window_mean, worst)
+
+__all__ = [
+    "MeasureError", "band_min_db", "envelope", "noise_average", "ppm_decode", "read_settled",
+    "read_wrdata", "settle_time", "startup_time", "window_mean", "worst",
+]

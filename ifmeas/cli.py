@@ -1,0 +1,159 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from .files import MeasureError, read_settled, read_wrdata
+from .measure import band_min_db, noise_average, ppm_decode, startup_time, window_mean
+
+MISSED_STARTUP_NS = 100  # figure reported when the envelope or common mode misses the window
+
+
+# ARGUMENT TYPES
+
+def _number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
+    return value
+
+
+def _numbers(text):
+    return [_number(part) for part in text.split(",")]
+
+
+def _symbols(text):
+    if any(part not in ("0", "1") for part in text.split(",")):
+        raise argparse.ArgumentTypeError(f"symbols must be a comma list of 0 and 1, got {text!r}")
+    return [int(part) for part in text.split(",")]
+
+
+def _names(text):
+    names = text.split(",")
+    if not all(name.strip() for name in names):
+        raise argparse.ArgumentTypeError(f"empty name in {text!r}")
+    return [name.strip() for name in names]
+
+
+# SUBCOMMANDS
+
+def _directory(args):
+    directory = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        raise MeasureError("no data directory, give --dir or set SIGNOFF_DIR")
+    return Path(directory)
+
+
+def _read(args, file, *vectors):
+    return read_wrdata(_directory(args) / file, vectors)
+
+
+def run_ac(args):
+    data = _read(args, args.file, "frequency", args.vector)
+    return [("gain_min_db", band_min_db(data["frequency"], data[args.vector]))]
+
+
+def run_noise(args):
+    data = _read(args, args.file, "frequency", args.vector)
+    return [("vn_in_nv", noise_average(data["frequency"], data[args.vector]) * 1e9)]
+
+
+def run_startup(args):
+    sine = _read(args, args.file_sine, "time", args.vector, args.cm_vector)
+    cosine = _read(args, args.file_cosine, "time", args.vector)
+    none = _read(args, args.file_none, "time", args.vector)
+    settled = read_settled(_directory(args) / args.settled)
+    startup = startup_time(
+        sine["time"], sine[args.vector],
+        (cosine["time"], cosine[args.vector]),
+        (none["time"], none[args.vector]),
+        sine[args.cm_vector],
+        args.enable, settled["amplitude"], settled["cm"], t_end=args.end)
+    return [(args.name, MISSED_STARTUP_NS if startup is None else startup * 1e9)]
+
+
+def run_offset(args):
+    data = _read(args, args.file, "time", args.vector)
+    return [("offset_mv", window_mean(data["time"], data[args.vector], args.start, args.stop) * 1e3)]
+
+
+def run_ppm(args):
+    if len(args.names) != len(args.symbols):
+        raise MeasureError(f"{len(args.names)} names for {len(args.symbols)} symbols")
+    data = _read(args, args.file, "time", args.vector)
+    deltas, errors = ppm_decode(data["time"], data[args.vector], args.holds, args.symbols)
+    return [(name, delta * 1e3) for name, delta in zip(args.names, deltas)] + [("errors", errors)]
+
+
+def run_current(args):
+    data = _read(args, args.file, "time", args.vector)
+    return [("idd_ua", window_mean(data["time"], data[args.vector], args.start, args.stop) * 1e6)]
+
+
+# PARSER
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="ifmeas", description="Figures from ngspice wrdata files.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def command(name, run, vector):
+        sub = commands.add_parser(name)
+        sub.add_argument("--dir", help="data folder, default $SIGNOFF_DIR")
+        sub.add_argument("--vector", default=vector)
+        sub.set_defaults(run=run)
+        return sub
+
+    def window(sub):
+        sub.add_argument("--from", dest="start", type=_number, required=True, help="s")
+        sub.add_argument("--to", dest="stop", type=_number, required=True, help="s")
+
+    command("ac", run_ac, "gain_db").add_argument("--file", default="ac.dat")
+    command("noise", run_noise, "vn").add_argument("--file", default="noise.dat")
+
+    startup = command("startup", run_startup, "vdiff")
+    startup.add_argument("--file-sine", default="tran_sine.dat")
+    startup.add_argument("--file-cosine", default="tran_cosine.dat")
+    startup.add_argument("--file-none", default="tran_none.dat")
+    startup.add_argument("--cm-vector", default="vcm")
+    startup.add_argument("--settled", default="settled.txt")
+    startup.add_argument("--enable", type=_number, required=True, help="s")
+    startup.add_argument("--end", type=_number, required=True, help="s")
+    startup.add_argument("--name", default="startup_ns")
+
+    offset = command("offset", run_offset, "vdiff")
+    offset.add_argument("--file", default="tran.dat")
+    window(offset)
+
+    ppm = command("ppm", run_ppm, "vdet")
+    ppm.add_argument("--file", default="tran.dat")
+    ppm.add_argument("--holds", type=_numbers, required=True, help="s, two per symbol")
+    ppm.add_argument("--symbols", type=_symbols, required=True)
+    ppm.add_argument("--names", type=_names, default=["delta_26_mv", "delta_74_mv"])
+
+    current = command("current", run_current, "idd")
+    current.add_argument("--file", default="tran.dat")
+    window(current)
+    return parser
+
+
+def _format(value):
+    if isinstance(value, int):
+        return str(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"figure {value} is not finite")
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    try:
+        lines = [f"{name} = {_format(value)}" for name, value in args.run(args)]
+    except MeasureError as error:
+        print(f"ifmeas {args.command}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

@@ -1,0 +1,80 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _read_lines(path):
+    try:
+        return Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+
+def _parse_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def read_wrdata(path, required=()):
+    lines = _read_lines(path)
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    # HEADER
+    names = lines[0].split()
+    if len(names) < 2:
+        raise MeasureError(f"{path}: header needs a scale and at least one vector")
+    try:
+        float(names[0])
+    except ValueError:
+        pass
+    else:
+        raise MeasureError(f"{path}: first line holds numbers, not vector names (wr_vecnames unset)")
+    # A complex vector is written as two columns under one name, so a repeated name is refused.
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated vector name in header {' '.join(names)}")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+
+    # ROWS
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields where {len(names)} are expected")
+        rows.append([_parse_number(field, f"{path}:{number}") for field in fields])
+    table = np.array(rows)
+    data = {name: table[:, column] for column, name in enumerate(names)}
+
+    missing = [name for name in required if name not in data]
+    if missing:
+        raise MeasureError(f"{path}: no vector {', '.join(missing)} among {', '.join(names)}")
+    return data
+
+
+def read_settled(path):
+    values = {}
+    for number, line in enumerate(_read_lines(path), start=1):
+        if not line.strip():
+            continue
+        key, equals, text = line.partition("=")
+        key = key.strip()
+        if not equals or key not in ("amplitude", "cm") or key in values:
+            raise MeasureError(f"{path}:{number}: unexpected line {line!r}")
+        values[key] = _parse_number(text.strip(), f"{path}:{number}")
+    for key in ("amplitude", "cm"):
+        if key not in values:
+            raise MeasureError(f"{path}: no '{key} = ' line")
+    return values

@@ -1,0 +1,169 @@
+import math
+
+import numpy as np
+
+from .files import MeasureError
+
+
+# CHECKS
+
+def _samples(values, name, minimum=2):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < minimum:
+        raise MeasureError(f"{name} needs at least {minimum} points")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _trace(scale, values, scale_name, value_name):
+    scale = _samples(scale, scale_name)
+    values = _samples(values, value_name)
+    if values.size != scale.size:
+        raise MeasureError(f"{value_name} has {values.size} points, {scale_name} has {scale.size}")
+    if np.any(np.diff(scale) < 0):
+        raise MeasureError(f"{scale_name} is not in ascending order")
+    return scale, values
+
+
+def _check_span(scale, low, high, name):
+    if not low < high:
+        raise MeasureError(f"{name} window {low:g} to {high:g} is empty or reversed")
+    if scale[0] > low or scale[-1] < high:
+        raise MeasureError(f"{name} from {scale[0]:g} to {scale[-1]:g} does not span {low:g} to {high:g}")
+
+
+# WINDOWS
+
+def _cut(scale, values, low, high, log=False):
+    position = np.log10 if log else np.asarray
+    ends = np.interp(position([low, high]), position(scale), values)
+    inside = (scale > low) & (scale < high)
+    return (np.concatenate(([low], scale[inside], [high])),
+            np.concatenate(([ends[0]], values[inside], [ends[1]])))
+
+
+def _trapezoid(x, y):
+    return float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2))
+
+
+def _on_grid(t, run, name):
+    if isinstance(run, tuple):
+        time, values = _trace(run[0], run[1], f"{name} time", name)
+        if time[0] > t[0] or time[-1] < t[-1]:
+            raise MeasureError(f"{name} from {time[0]:g} to {time[-1]:g} s does not cover the first run")
+        return np.interp(t, time, values)
+    values = _samples(run, name)
+    if values.size != t.size:
+        raise MeasureError(f"{name} has {values.size} points, time has {t.size}")
+    return values
+
+
+# FREQUENCY DOMAIN
+
+def band_min_db(freq, gain_db, f_low=26e6, f_high=74e6):
+    freq, gain_db = _trace(freq, gain_db, "frequency", "gain")
+    _check_span(freq, f_low, f_high, "frequency")
+    if freq[0] <= 0:
+        raise MeasureError("frequency must be positive for log interpolation")
+    _, band = _cut(freq, gain_db, f_low, f_high, log=True)
+    return float(band.min())
+
+
+def noise_average(freq, density, f_low=26e6, f_high=74e6):
+    freq, density = _trace(freq, density, "frequency", "noise density")
+    _check_span(freq, f_low, f_high, "frequency")
+    if freq[0] <= 0:
+        raise MeasureError("frequency must be positive for log interpolation")
+    band_freq, band_density = _cut(freq, density, f_low, f_high, log=True)
+    return math.sqrt(_trapezoid(band_freq, band_density ** 2) / (f_high - f_low))
+
+
+# TIME DOMAIN
+
+def settle_time(t, value, target, tolerance, t_start, t_end):
+    t, value = _trace(t, value, "time", "value")
+    _check_span(t, t_start, t_end, "time")
+    if tolerance < 0:
+        raise MeasureError("tolerance must not be negative")
+    t, value = _cut(t, value, t_start, t_end)
+
+    outside = np.flatnonzero(np.abs(value - target) > tolerance)
+    if outside.size == 0:
+        return float(t_start)
+    last = outside[-1]
+    if last == t.size - 1:
+        return None
+
+    # crossing of the band edge on the side of the last outside sample
+    edge = target + math.copysign(tolerance, value[last] - target)
+    fraction = (value[last] - edge) / (value[last] - value[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]))
+
+
+def envelope(t, sine_run, cosine_run, reference_run):
+    t = _samples(t, "time")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time is not in ascending order")
+    sine = _on_grid(t, sine_run, "sine run")
+    cosine = _on_grid(t, cosine_run, "cosine run")
+    reference = _on_grid(t, reference_run, "reference run")
+    return np.hypot(sine - reference, cosine - reference)
+
+
+def startup_time(t, sine_run, cosine_run, reference_run, cm_run, t_enable,
+                 settled_amplitude, settled_cm, gain_tol_db=1.0, cm_tol=20e-3, *, t_end):
+    if not settled_amplitude > 0:
+        raise MeasureError("settled amplitude must be positive")
+    amplitude = envelope(t, sine_run, cosine_run, reference_run)
+    t = np.asarray(t, dtype=float)
+    cm = _on_grid(t, cm_run, "common-mode run")
+
+    low = settled_amplitude * 10 ** (-gain_tol_db / 20)
+    high = settled_amplitude * 10 ** (gain_tol_db / 20)
+    gain_settled = settle_time(t, amplitude, (low + high) / 2, (high - low) / 2, t_enable, t_end)
+    cm_settled = settle_time(t, cm, settled_cm, cm_tol, t_enable, t_end)
+    if gain_settled is None or cm_settled is None:
+        return None
+    return max(gain_settled, cm_settled) - t_enable
+
+
+def window_mean(t, value, t0, t1):
+    t, value = _trace(t, value, "time", "value")
+    _check_span(t, t0, t1, "time")
+    return _trapezoid(*_cut(t, value, t0, t1)) / (t1 - t0)
+
+
+def ppm_decode(t, det_minus_ref, hold_times, symbols):
+    t, held_trace = _trace(t, det_minus_ref, "time", "detector")
+    hold_times = _samples(hold_times, "hold times", minimum=1)
+    symbols = list(symbols)
+    if not symbols:
+        raise MeasureError("no symbols")
+    if len(hold_times) != 2 * len(symbols):
+        raise MeasureError(f"{len(hold_times)} hold times for {len(symbols)} symbols, two per symbol are needed")
+    if any(symbol not in (0, 1) for symbol in symbols):
+        raise MeasureError(f"symbols must be 0 or 1, got {symbols}")
+    if np.any(np.diff(hold_times) <= 0):
+        raise MeasureError("hold times are not in ascending order")
+    if hold_times[0] < t[0] or hold_times[-1] > t[-1]:
+        raise MeasureError(f"hold times leave the data from {t[0]:g} to {t[-1]:g} s")
+
+    held = np.interp(hold_times, t, held_trace)
+    deltas = []
+    for index, symbol in enumerate(symbols):
+        first, second = held[2 * index], held[2 * index + 1]
+        deltas.append(float(first - second if symbol == 0 else second - first))
+    errors = sum(1 for delta in deltas if not delta > 0)
+    return deltas, errors
+
+
+# CORNERS
+
+def worst(values, sense):
+    values = _samples(values, "values", minimum=1)
+    if sense == "min":
+        return float(values.min())
+    if sense == "max":
+        return float(values.max())
+    raise MeasureError(f"sense must be 'min' or 'max', got {sense!r}")

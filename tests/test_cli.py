@@ -1,0 +1,184 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+NS = 1e-9
+
+
+def run(*args, signoff_dir=None):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if signoff_dir is not None:
+        env["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run([sys.executable, "-m", "ifmeas", *map(str, args)], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, number = line.partition(" = ")
+        assert equals, f"unparsed line {line!r}"
+        values[name] = float(number)
+    return values
+
+
+def refused(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.strip()
+    return True
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# AC
+
+def test_ac_real_case():
+    result = figures(run("ac", "--dir", CASES, "--file", "ac_rc.dat", "--vector", "gain_db"))
+    expected = 40 - 10 * math.log10(1 + (2 * math.pi * 74e6 * 1e3 * 1e-12) ** 2)
+    assert list(result) == ["gain_min_db"]
+    assert result["gain_min_db"] == pytest.approx(expected, abs=0.03)
+
+
+def test_ac_garbled_case_refused():
+    assert refused(run("ac", "--dir", CASES, "--file", "ac_short_row.dat", "--vector", "gain_db"))
+    assert refused(run("ac", "--dir", CASES, "--file", "ac_complex.dat", "--vector", "v(out)"))
+    assert refused(run("ac", "--dir", CASES, "--file", "ac_rc.dat", "--vector", "gain"))
+    assert refused(run("ac", "--dir", CASES, "--file", "absent.dat", "--vector", "gain_db"))
+
+
+def test_directory_from_environment():
+    result = figures(run("ac", "--file", "ac_rc.dat", "--vector", "gain_db", signoff_dir=CASES))
+    assert result["gain_min_db"] == pytest.approx(39.15, abs=0.03)
+    assert refused(run("ac", "--file", "ac_rc.dat", "--vector", "gain_db"))
+
+
+# NOISE
+
+def test_noise(tmp_path):
+    freq = np.logspace(6, 9, 31)
+    write_wrdata(tmp_path / "noise.dat", {"frequency": freq, "vn": np.full(freq.size, 4.1e-9)})
+    result = figures(run("noise", "--dir", tmp_path, "--file", "noise.dat", "--vector", "vn"))
+    assert result == {"vn_in_nv": pytest.approx(4.1, rel=1e-6)}
+
+
+def test_noise_not_spanning_refused(tmp_path):
+    freq = np.logspace(6, 7.8, 19)
+    write_wrdata(tmp_path / "noise.dat", {"frequency": freq, "vn": np.full(freq.size, 4.1e-9)})
+    assert refused(run("noise", "--dir", tmp_path, "--file", "noise.dat", "--vector", "vn"))
+
+
+# START-UP
+
+def write_startup(folder, t_on, settled="amplitude = 0.05\ncm = 0.6\n"):
+    t = np.linspace(0, 80 * NS, 8001)
+    common = 0.6 + 0.2 * np.exp(-t / (4 * NS))
+    tone = np.where(t >= t_on, 0.05, 0.0)
+    angle = 2 * math.pi * 50e6 * (t - t_on)
+    cm = 0.6 + 0.15 * np.exp(-t / NS)
+    write_wrdata(folder / "tran_sine.dat", {"time": t, "vdiff": common + tone * np.sin(angle), "vcm": cm})
+    write_wrdata(folder / "tran_cosine.dat", {"time": t, "vdiff": common + tone * np.cos(angle)})
+    write_wrdata(folder / "tran_none.dat", {"time": t, "vdiff": common})
+    (folder / "settled.txt").write_text(settled)
+
+
+def startup_args(folder, end):
+    return ("startup", "--dir", folder, "--file-sine", "tran_sine.dat", "--file-cosine", "tran_cosine.dat",
+            "--file-none", "tran_none.dat", "--vector", "vdiff", "--cm-vector", "vcm",
+            "--settled", "settled.txt", "--enable", "0", "--end", end, "--name", "startup_ns")
+
+
+def test_startup(tmp_path):
+    write_startup(tmp_path, 13 * NS)
+    assert figures(run(*startup_args(tmp_path, 80e-9))) == {"startup_ns": pytest.approx(13, abs=0.02)}
+
+
+def test_startup_missed_window_reads_100(tmp_path):
+    write_startup(tmp_path, 13 * NS)
+    assert figures(run(*startup_args(tmp_path, 12e-9))) == {"startup_ns": 100}
+
+
+def test_startup_garbled_settled_refused(tmp_path):
+    write_startup(tmp_path, 13 * NS, settled="amplitude = 0.05\n")
+    assert refused(run(*startup_args(tmp_path, 80e-9)))
+
+
+def test_startup_end_beyond_data_refused(tmp_path):
+    write_startup(tmp_path, 13 * NS)
+    assert refused(run(*startup_args(tmp_path, 90e-9)))
+
+
+# OFFSET AND CURRENT
+
+def test_offset(tmp_path):
+    t = np.linspace(0, 400 * NS, 4001)
+    vdiff = np.where(t < 20 * NS, 0.3, -3.1e-3)
+    write_wrdata(tmp_path / "tran.dat", {"time": t, "vdiff": vdiff})
+    result = figures(run("offset", "--dir", tmp_path, "--file", "tran.dat", "--vector", "vdiff",
+                         "--from", "20e-9", "--to", "95e-9"))
+    assert result == {"offset_mv": pytest.approx(-3.1, rel=1e-6)}
+
+
+def test_current(tmp_path):
+    t = np.array([0, 100, 100.001, 1000, 1100]) * NS
+    write_wrdata(tmp_path / "tran.dat", {"time": t, "idd": [1.9e-3, 1.9e-3, 0, 0, 1.9e-3]})
+    result = figures(run("current", "--dir", tmp_path, "--file", "tran.dat", "--vector", "idd",
+                         "--from", "0", "--to", "1e-6"))
+    assert result == {"idd_ua": pytest.approx(190, rel=1e-4)}
+
+
+@pytest.mark.parametrize("window", [("95e-9", "20e-9"), ("20e-9", "2e-6"), ("20e-9", "nan"), ("x", "1e-6")])
+def test_bad_window_refused(tmp_path, window):
+    t = np.linspace(0, 400 * NS, 401)
+    write_wrdata(tmp_path / "tran.dat", {"time": t, "vdiff": np.zeros(t.size)})
+    assert refused(run("offset", "--dir", tmp_path, "--file", "tran.dat", "--vector", "vdiff",
+                       "--from", window[0], "--to", window[1]))
+
+
+# PPM
+
+def write_ppm(folder, levels):
+    t = np.linspace(0, 4000 * NS, 4001)
+    write_wrdata(folder / "tran.dat", {"time": t, "vdet": np.asarray(levels)[np.minimum(t // 1e-6, 3).astype(int)]})
+
+
+PPM_HOLDS = "0.5e-6,1.5e-6,2.5e-6,3.5e-6"
+
+
+def ppm_args(folder, symbols):
+    return ("ppm", "--dir", folder, "--file", "tran.dat", "--vector", "vdet", "--holds", PPM_HOLDS,
+            "--symbols", symbols, "--names", "delta_26_mv,delta_74_mv")
+
+
+def test_ppm(tmp_path):
+    write_ppm(tmp_path, [5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3])
+    result = run(*ppm_args(tmp_path, "0,1"))
+    assert figures(result) == {"delta_26_mv": pytest.approx(4.4), "delta_74_mv": pytest.approx(4.0),
+                               "errors": 0}
+    assert result.stdout.splitlines()[-1] == "errors = 0"
+
+
+def test_ppm_errors_counted(tmp_path):
+    write_ppm(tmp_path, [5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3])
+    assert figures(run(*ppm_args(tmp_path, "1,1"))) == {"delta_26_mv": pytest.approx(-4.4),
+                                                         "delta_74_mv": pytest.approx(4.0), "errors": 1}
+
+
+@pytest.mark.parametrize("symbols", ["0", "0,2", "0,1,0", "a,b"])
+def test_ppm_bad_symbols_refused(tmp_path, symbols):
+    write_ppm(tmp_path, [5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3])
+    assert refused(run(*ppm_args(tmp_path, symbols)))

@@ -1,0 +1,356 @@
+import math
+
+import numpy as np
+import pytest
+
+from ifmeas import (MeasureError, band_min_db, envelope, noise_average, ppm_decode, settle_time,
+                    startup_time, window_mean, worst)
+
+NS = 1e-9
+MHZ = 1e6
+TONE = 50 * MHZ
+
+
+def grid(stop, step):
+    return np.linspace(0, stop, round(stop / step) + 1)
+
+
+# BAND MINIMUM
+
+def decade_grid(start=1 * MHZ, stop=1000 * MHZ, points=10):
+    return np.logspace(math.log10(start), math.log10(stop), 1 + points * round(math.log10(stop / start)))
+
+
+def test_band_min_at_upper_edge():
+    freq = decade_grid()
+    gain = 60 - 10 * np.log10(freq / MHZ)
+    assert band_min_db(freq, gain) == pytest.approx(60 - 10 * math.log10(74), abs=1e-9)
+
+
+def test_band_min_at_lower_edge():
+    freq = decade_grid()
+    gain = 30 + 10 * np.log10(freq / MHZ)
+    assert band_min_db(freq, gain) == pytest.approx(30 + 10 * math.log10(26), abs=1e-9)
+
+
+def test_band_min_in_band_dip_and_out_of_band_ignored():
+    freq = np.array([1, 20, 40, 50, 60, 80, 200]) * MHZ
+    gain = np.array([0, 40, 40, 37, 40, 40, 0], dtype=float)
+    assert band_min_db(freq, gain) == pytest.approx(37)
+
+
+def test_band_min_custom_band():
+    freq = decade_grid()
+    gain = 60 - 10 * np.log10(freq / MHZ)
+    assert band_min_db(freq, gain, 10 * MHZ, 20 * MHZ) == pytest.approx(60 - 10 * math.log10(20))
+
+
+@pytest.mark.parametrize("freq, gain", [
+    (np.array([30, 50, 100]) * MHZ, [1, 2, 3]),
+    (np.array([1, 50, 70]) * MHZ, [1, 2, 3]),
+    (np.array([100, 50, 1]) * MHZ, [1, 2, 3]),
+    (np.array([1, 50, 100]) * MHZ, [1, 2]),
+    (np.array([1, 50, 100]) * MHZ, [1, np.nan, 3]),
+    (np.array([0, 50, 100]) * MHZ, [1, 2, 3]),
+])
+def test_band_min_bad_input_refused(freq, gain):
+    with pytest.raises(MeasureError):
+        band_min_db(freq, gain)
+
+
+def test_band_min_reversed_band_refused():
+    with pytest.raises(MeasureError):
+        band_min_db(decade_grid(), np.zeros(31), 74 * MHZ, 26 * MHZ)
+
+
+# NOISE AVERAGE
+
+def test_noise_flat():
+    freq = decade_grid()
+    assert noise_average(freq, np.full(freq.size, 4e-9)) == pytest.approx(4e-9, rel=1e-12)
+
+
+def test_noise_is_rms_not_mean():
+    # 2 nV/rtHz up to 50 MHz and 6 nV/rtHz above: rms sqrt(20) nV, mean 4 nV
+    freq = np.linspace(1 * MHZ, 200 * MHZ, 199001)
+    density = np.where(freq < 50 * MHZ, 2e-9, 6e-9)
+    assert noise_average(freq, density) == pytest.approx(math.sqrt(20) * 1e-9, rel=1e-3)
+
+
+def test_noise_out_of_band_ignored_and_edges_interpolated():
+    freq = np.array([1, 20, 30, 70, 80, 1000]) * MHZ
+    density = np.array([1e-6, 5e-9, 5e-9, 5e-9, 5e-9, 1e-6])
+    assert noise_average(freq, density) == pytest.approx(5e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("freq, density", [
+    (np.array([30, 50, 100]) * MHZ, [1, 2, 3]),
+    (np.array([1, 50, 70]) * MHZ, [1, 2, 3]),
+    (np.array([1, 50, 100]) * MHZ, [1, 2, 3, 4]),
+    (np.array([1, 50, 100]) * MHZ, [1, np.inf, 3]),
+])
+def test_noise_bad_input_refused(freq, density):
+    with pytest.raises(MeasureError):
+        noise_average(freq, density)
+
+
+# SETTLE TIME
+
+def exponential(t, start, tau):
+    return np.where(t > start, 1 - np.exp(-(t - start) / tau), 0.0)
+
+
+def test_settle_exponential_from_below_and_above():
+    t = grid(40 * NS, 0.05 * NS)
+    expected = 10 * NS + 2 * NS * math.log(10)
+    rise = exponential(t, 10 * NS, 2 * NS)
+    assert settle_time(t, rise, 1.0, 0.1, 0, 40 * NS) == pytest.approx(expected, abs=5e-12)
+    assert settle_time(t, 2 - rise, 1.0, 0.1, 0, 40 * NS) == pytest.approx(expected, abs=5e-12)
+
+
+def test_settle_counts_last_exit_not_first_entry():
+    t = np.array([0, 1, 2, 3, 4, 5], dtype=float)
+    value = [0, 1.0, 0.5, 1.2, 1.0, 1.0]
+    assert settle_time(t, value, 1.0, 0.1, 0, 5) == pytest.approx(3.5)
+
+
+def test_settle_from_start_and_window_limits():
+    t = np.array([0, 1, 2, 3, 4, 5], dtype=float)
+    value = [5, 1.0, 1.0, 1.0, 1.0, 5]
+    assert settle_time(t, value, 1.0, 0.1, 1.5, 4) == 1.5
+    assert settle_time(t, value, 1.0, 0.1, 0.5, 4) == pytest.approx(0.975)
+    assert settle_time(t, value, 1.0, 0.1, 0, 4) == pytest.approx(1 - 0.1 / 4)
+    assert settle_time(t, value, 1.0, 0.1, 0, 5) is None
+
+
+def test_settle_not_reached():
+    t = grid(40 * NS, 0.05 * NS)
+    rise = exponential(t, 10 * NS, 2 * NS)
+    assert settle_time(t, rise, 1.0, 0.1, 0, 14 * NS) is None
+    assert settle_time(t, 0.5 * rise, 1.0, 0.1, 0, 40 * NS) is None
+
+
+@pytest.mark.parametrize("args", [
+    ([0, 1, 2], [1, 1, 1], 1, 0.1, 0, 3),
+    ([0, 1, 2], [1, 1, 1], 1, 0.1, -1, 2),
+    ([0, 1, 2], [1, 1, 1], 1, 0.1, 2, 1),
+    ([0, 1, 2], [1, 1], 1, 0.1, 0, 2),
+    ([0, 1, 2], [1, 1, 1], 1, -0.1, 0, 2),
+    ([0, 2, 1], [1, 1, 1], 1, 0.1, 0, 1),
+])
+def test_settle_bad_input_refused(args):
+    with pytest.raises(MeasureError):
+        settle_time(*args)
+
+
+# ENVELOPE AND START-UP
+
+def tone_runs(t, amplitude, phase_deg=0.0, t_on=0.0):
+    """Sine, cosine and reference runs around a common transient that the reference also carries."""
+    common = 0.6 + 0.2 * np.exp(-t / (4 * NS)) * np.cos(2 * math.pi * 300 * MHZ * t)
+    angle = 2 * math.pi * TONE * (t - t_on) + math.radians(phase_deg)
+    tone = np.where(t >= t_on, amplitude, 0.0)
+    return common + tone * np.sin(angle), common + tone * np.cos(angle), common
+
+
+def cm_run(t, t_enable=0.0, tau=1 * NS):
+    return 0.6 + 0.15 * np.exp(-np.maximum(t - t_enable, 0) / tau)
+
+
+def test_envelope_same_grid():
+    t = grid(100 * NS, 0.01 * NS)
+    sine, cosine, reference = tone_runs(t, 0.05, 30)
+    np.testing.assert_allclose(envelope(t, sine, cosine, reference), 0.05, rtol=1e-9)
+
+
+def test_envelope_other_grids_interpolated():
+    t = grid(100 * NS, 0.01 * NS)
+    other = np.linspace(0, 100 * NS, 7001)
+    sine, _, reference = tone_runs(t, 0.05)
+    _, cosine, _ = tone_runs(other, 0.05)
+    _, _, other_reference = tone_runs(other, 0.05)
+    result = envelope(t, sine, (other, cosine), (other, other_reference))
+    np.testing.assert_allclose(result, 0.05, rtol=2e-3)
+
+
+def test_envelope_bad_input_refused():
+    t = grid(10 * NS, 0.1 * NS)
+    sine, cosine, reference = tone_runs(t, 0.05)
+    with pytest.raises(MeasureError):
+        envelope(t, sine, cosine[:-1], reference)
+    with pytest.raises(MeasureError):
+        envelope(t, sine, (t[:50], cosine[:50]), reference)
+
+
+@pytest.mark.parametrize("phase_deg", [0, 37, 90, 180, 271])
+def test_startup_tone_switched_on_at_13ns(phase_deg):
+    t = grid(60 * NS, 0.01 * NS)
+    sine, cosine, reference = tone_runs(t, 0.05, phase_deg, t_on=13 * NS)
+    startup = startup_time(t, sine, cosine, reference, cm_run(t), 0.0, 0.05, 0.6, t_end=60 * NS)
+    assert startup == pytest.approx(13 * NS, abs=0.02 * NS)
+
+
+def test_startup_exponential_2ns_from_10ns():
+    t = grid(60 * NS, 0.01 * NS)
+    grow = 0.05 * exponential(t, 10 * NS, 2 * NS)
+    common = 0.6 + 0.3 * np.exp(-t / (3 * NS))
+    angle = 2 * math.pi * TONE * t
+    startup = startup_time(t, common + grow * np.sin(angle), common + grow * np.cos(angle), common,
+                           cm_run(t), 0.0, 0.05, 0.6, t_end=60 * NS)
+    assert startup == pytest.approx(14.4 * NS, abs=0.1 * NS)
+
+
+def tone_case(t_enable=0.0, t_on=13 * NS, amplitude=0.05, cm_tau=1 * NS):
+    t = grid(80 * NS, 0.01 * NS)
+    return (t, *tone_runs(t, amplitude, t_on=t_on), cm_run(t, t_enable, cm_tau))
+
+
+def test_startup_from_enable():
+    t, sine, cosine, reference, cm = tone_case(t_enable=5 * NS, t_on=18 * NS)
+    startup = startup_time(t, sine, cosine, reference, cm, 5 * NS, 0.05, 0.6, t_end=80 * NS)
+    assert startup == pytest.approx(13 * NS, abs=0.02 * NS)
+
+
+def test_startup_common_mode_later_than_gain():
+    t, sine, cosine, reference, cm = tone_case(cm_tau=8 * NS)
+    startup = startup_time(t, sine, cosine, reference, cm, 0.0, 0.05, 0.6, t_end=80 * NS)
+    assert startup == pytest.approx(8 * NS * math.log(0.15 / 0.02), abs=0.02 * NS)
+
+
+def test_startup_gain_tolerance_is_amplitude_db():
+    # 1.1 is within 1 dB (0.83 dB), 1.2 is not (1.58 dB, only 0.79 dB if read as power)
+    t, sine, cosine, reference, cm = tone_case(amplitude=0.055)
+    assert startup_time(t, sine, cosine, reference, cm, 0.0, 0.05, 0.6, t_end=80 * NS) is not None
+    t, sine, cosine, reference, cm = tone_case(amplitude=0.06)
+    assert startup_time(t, sine, cosine, reference, cm, 0.0, 0.05, 0.6, t_end=80 * NS) is None
+
+
+def test_startup_missed_window():
+    t, sine, cosine, reference, cm = tone_case()
+    assert startup_time(t, sine, cosine, reference, cm, 0.0, 0.05, 0.6, t_end=12 * NS) is None
+    assert startup_time(t, sine, cosine, reference, cm, 0.0, 0.1, 0.6, t_end=80 * NS) is None
+    assert startup_time(t, sine, cosine, reference, cm, 0.0, 0.05, 0.65, t_end=80 * NS) is None
+
+
+def test_startup_bad_input_refused():
+    t, sine, cosine, reference, cm = tone_case()
+    with pytest.raises(MeasureError):
+        startup_time(t, sine, cosine, reference, cm, 0.0, 0.05, 0.6, t_end=100 * NS)
+    with pytest.raises(MeasureError):
+        startup_time(t, sine, cosine, reference, cm[:-1], 0.0, 0.05, 0.6, t_end=80 * NS)
+    with pytest.raises(MeasureError):
+        startup_time(t, sine, cosine, reference, cm, 0.0, 0.0, 0.6, t_end=80 * NS)
+
+
+# WINDOW MEAN
+
+def test_window_mean_ramp_with_ends_between_samples():
+    t = grid(200 * NS, 0.7 * NS)
+    assert window_mean(t, t, 20 * NS, 95 * NS) == pytest.approx(57.5 * NS, rel=1e-12)
+    assert window_mean(t, -t, 20 * NS, 95 * NS) == pytest.approx(-57.5 * NS, rel=1e-12)
+
+
+def test_window_mean_slot_current():
+    t = np.array([0, 100, 100.001, 1000, 1200]) * NS
+    current = np.array([1.9e-3, 1.9e-3, 0, 0, 5e-3])
+    expected = (1.9e-3 * 100 + 1.9e-3 / 2 * 0.001) / 1000
+    assert window_mean(t, current, 0, 1000 * NS) == pytest.approx(expected, rel=1e-12)
+    assert window_mean(t, current, 0, 1000 * NS) == pytest.approx(190e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("t0, t1", [(95 * NS, 20 * NS), (20 * NS, 20 * NS), (-1 * NS, 95 * NS),
+                                    (20 * NS, 300 * NS)])
+def test_window_mean_bad_window_refused(t0, t1):
+    t = grid(200 * NS, 0.7 * NS)
+    with pytest.raises(MeasureError):
+        window_mean(t, t, t0, t1)
+
+
+def test_window_mean_garbled_refused():
+    t = grid(200 * NS, 0.7 * NS)
+    with pytest.raises(MeasureError):
+        window_mean(t, t[:-1], 20 * NS, 95 * NS)
+
+
+# PPM DECODE
+
+SLOT = 1000 * NS
+HOLDS = [SLOT * slot + 500 * NS for slot in range(4)]
+
+
+def held_slots(levels):
+    """Detector minus reference, held at one level per slot."""
+    t = np.arange(0, 4 * SLOT, 10 * NS)
+    return t, np.asarray(levels)[(t // SLOT).astype(int)]
+
+
+def test_ppm_pulse_first_then_second():
+    t, det = held_slots([5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3])
+    deltas, errors = ppm_decode(t, det, HOLDS, [0, 1])
+    assert deltas == pytest.approx([4.4e-3, 4.0e-3])
+    assert errors == 0
+
+
+def test_ppm_pulse_second_then_first():
+    t, det = held_slots([1.0e-3, 5.4e-3, 4.6e-3, 0.6e-3])
+    deltas, errors = ppm_decode(t, det, HOLDS, [1, 0])
+    assert deltas == pytest.approx([4.4e-3, 4.0e-3])
+    assert errors == 0
+
+
+def test_ppm_wrong_symbols_counted():
+    t, det = held_slots([5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3])
+    deltas, errors = ppm_decode(t, det, HOLDS, [1, 0])
+    assert deltas == pytest.approx([-4.4e-3, -4.0e-3])
+    assert errors == 2
+    deltas, errors = ppm_decode(t, det, HOLDS, [0, 0])
+    assert deltas == pytest.approx([4.4e-3, -4.0e-3])
+    assert errors == 1
+
+
+def test_ppm_equal_slots_are_an_error():
+    t, det = held_slots([2e-3, 2e-3, 0, 1e-3])
+    assert ppm_decode(t, det, HOLDS, [0, 1]) == ([0.0, 1e-3], 1)
+
+
+def test_ppm_hold_between_samples_interpolated():
+    t = np.array([0, 1, 2, 3, 4]) * NS
+    ramp = np.array([0, 1, 2, 3, 4]) * 1e-3
+    deltas, errors = ppm_decode(t, ramp, [0.5 * NS, 3.25 * NS], [1])
+    assert deltas == pytest.approx([2.75e-3])
+    assert errors == 0
+
+
+@pytest.mark.parametrize("holds, symbols", [
+    (HOLDS, [0]),
+    (HOLDS, [0, 1, 0]),
+    (HOLDS[:3], [0, 1]),
+    ([], []),
+    (HOLDS, [0, 2]),
+    ([HOLDS[1], HOLDS[0], HOLDS[2], HOLDS[3]], [0, 1]),
+    (HOLDS[:3] + [4 * SLOT + 1 * NS], [0, 1]),
+    ([-1 * NS] + HOLDS[1:], [0, 1]),
+])
+def test_ppm_bad_input_refused(holds, symbols):
+    t, det = held_slots([5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3])
+    with pytest.raises(MeasureError):
+        ppm_decode(t, det, holds, symbols)
+
+
+# WORST CORNER
+
+@pytest.mark.parametrize("values", [[38.2, 35.1, 40.3], [40.3, 35.1, 38.2]])
+def test_worst_both_senses_both_orders(values):
+    assert worst(values, "min") == 35.1
+    assert worst(values, "max") == 40.3
+
+
+def test_worst_single_value():
+    assert worst([-3.1], "min") == -3.1
+
+
+@pytest.mark.parametrize("values, sense", [([], "min"), ([1, np.nan], "max"), ([1, 2], "mean"),
+                                           ([1, 2], "MIN")])
+def test_worst_bad_input_refused(values, sense):
+    with pytest.raises(MeasureError):
+        worst(values, sense)
