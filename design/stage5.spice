@@ -20,10 +20,10 @@ XMcross_nn outp outn vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p p
 XMcross_pn outp outn vddi vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same ratio as the main inverter
 
 * BIAS FEEDBACK
-XRfp outp rfp vss rppd w=0.5u l=384.6u b=0 $ 200 kohm with Cc4 keeps the corner below 5 MHz
+XRfp outp rfp vss rppd w=0.5u l=769.2u b=0 $ 400 kohm with Cc4 puts the corner near 1 MHz
 XMfb_np rfp en inp vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ opens in sleep to keep the coupling charge
 XMfb_pp rfp en_b inp vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ conducts near mid-rail at slow_cold
-XRfn outn rfn vss rppd w=0.5u l=384.6u b=0 $ matches the other side
+XRfn outn rfn vss rppd w=0.5u l=769.2u b=0 $ matches the other side
 XMfb_nn rfn en inn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
 XMfb_pn rfn en_b inn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
 

@@ -1,0 +1,19 @@
+ifchain offset: differential voltage at the rectifier input in slot 3, with mismatch
+
+.param tone_amp=0 tone_phase=0
+.include $ROOT/benches/slot_sources.inc
+
+* DEVICE UNDER TEST
+.include $ROOT/design/ifchain.spice
+Xdut inp inn iref en pre rel det det_ref vdd 0 ifchain
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.out5p) v(xdut.out5n)
+tran 50p 2.2u 0 200p
+let vdiff = v(xdut.out5p) - v(xdut.out5n)
+wrdata tran.dat vdiff
+.endc
+.end

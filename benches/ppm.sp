@@ -1,0 +1,60 @@
+ifchain ppm: whole strip with the sequencer, a 26 MHz symbol and a 74 MHz symbol after two lead-in slots
+
+* Slots start at 65.2 ns + k us (the clock edge that samples run, plus the sequencer output delay).
+* Symbol 0 carries its 26 MHz pulse in slot 3, symbol 1 its 74 MHz pulse in slot 6.
+.param pulse_amp=1m
+
+* SUPPLY
+Vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
+
+* CLOCK, RESET AND RUN
+Vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+Rclk clk_src clk 50
+Vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
+Rrst rst_src rst_n 200
+Vrun run_src 0 pwl(0 0 61n 0 61.1n {vdd})
+Rrun run_src run 200
+
+* SEQUENCER
+.include $ROOT/syn/sequencer_cosim.spice
+Xseq clk rst_n run en_seq pre_seq rel_seq vdd 0 sequencer_cosim
+Ren en_seq en 200
+Rpre pre_seq pre 200
+Rrel rel_seq rel 200
+
+* REFERENCE CURRENT, GATED WITH EN
+Giref vdd iref en 0 {10u/vdd}
+
+* MIXER SOURCE
+* The mixer wakes with the strip and its common mode steps by 20 mV at enable.
+Vwake wake 0 pulse(0 1 65.2n 100p 100p 99.9n 1u)
+V26 gate26 0 pwl(0 0 2085.2n 0 2085.3n 1 2165.2n 1 2165.3n 0)
+V74 gate74 0 pwl(0 0 5085.2n 0 5085.3n 1 5165.2n 1 5165.3n 0)
+Bsp sp 0 v = {vdd/2} + 0.02*v(wake) + 0.5*{pulse_amp}*(v(gate26)*sin(2*pi*26e6*(time - 2085.2n)) + v(gate74)*sin(2*pi*74e6*(time - 5085.2n)))
+Bsn sn 0 v = {vdd/2} + 0.02*v(wake) - 0.5*{pulse_amp}*(v(gate26)*sin(2*pi*26e6*(time - 2085.2n)) + v(gate74)*sin(2*pi*74e6*(time - 5085.2n)))
+Rsp sp inp 500
+Rsn sn inn 500
+
+* DEVICE UNDER TEST
+.include $ROOT/design/ifchain.spice
+Xdut inp inn iref en pre rel det det_ref vdd 0 ifchain
+
+* DEMODULATOR LOAD
+Cdet det 0 0.3p
+Rdet det 0 250meg
+Cdet_ref det_ref 0 0.3p
+Rdet_ref det_ref 0 250meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+shell ln -sf $ROOT/build/syn/sequencer.vvp sequencer.vvp
+save v(det) v(det_ref) v(en) v(rel)
+tran 50p 6.06u 0 500p
+let vdet = v(det) - v(det_ref)
+wrdata tran.dat vdet
+meas tran en_rise3 when v(en)=0.6 rise=3
+meas tran rel_fall3 when v(rel)=0.6 fall=3
+.endc
+.end
