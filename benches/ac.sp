@@ -26,7 +26,7 @@ Xdut inp inn iref en pre rel det det_ref vdd 0 ifchain
 set num_threads=1
 op
 print v(xdut.out5p) v(xdut.out5n) v(xdut.tail) v(det) v(det_ref)
-ac dec 50 1e6 1e9
+ac dec 50 1e6 10e9
 let gain_db = vdb(xdut.out5p, xdut.out5n)
 
 * STAGE GAINS AND POLES

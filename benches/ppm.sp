@@ -2,7 +2,7 @@ ifchain ppm: whole strip with the sequencer, a 26 MHz symbol and a 74 MHz symbol
 
 * Slots start at 65.2 ns + k us (the clock edge that samples run, plus the sequencer output delay).
 * Symbol 0 carries its 26 MHz pulse in slot 3, symbol 1 its 74 MHz pulse in slot 6.
-.param pulse_amp=1m
+.param pulse_amp=1m if_phase=0
 
 * SUPPLY
 Vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
@@ -30,8 +30,8 @@ Giref vdd iref en 0 {10u/vdd}
 Vwake wake 0 pulse(0 1 65.2n 100p 100p 99.9n 1u)
 V26 gate26 0 pwl(0 0 2085.2n 0 2085.3n 1 2165.2n 1 2165.3n 0)
 V74 gate74 0 pwl(0 0 5085.2n 0 5085.3n 1 5165.2n 1 5165.3n 0)
-Bsp sp 0 v = {vdd/2} + 0.02*v(wake) + 0.5*{pulse_amp}*(v(gate26)*sin(2*pi*26e6*(time - 2085.2n)) + v(gate74)*sin(2*pi*74e6*(time - 5085.2n)))
-Bsn sn 0 v = {vdd/2} + 0.02*v(wake) - 0.5*{pulse_amp}*(v(gate26)*sin(2*pi*26e6*(time - 2085.2n)) + v(gate74)*sin(2*pi*74e6*(time - 5085.2n)))
+Bsp sp 0 v = {vdd/2} + 0.02*v(wake) + 0.5*{pulse_amp}*(v(gate26)*sin(2*pi*26e6*(time - 2085.2n) + {if_phase}*pi/180) + v(gate74)*sin(2*pi*74e6*(time - 5085.2n) + {if_phase}*pi/180))
+Bsn sn 0 v = {vdd/2} + 0.02*v(wake) - 0.5*{pulse_amp}*(v(gate26)*sin(2*pi*26e6*(time - 2085.2n) + {if_phase}*pi/180) + v(gate74)*sin(2*pi*74e6*(time - 5085.2n) + {if_phase}*pi/180))
 Rsp sp inp 500
 Rsn sn inn 500
 

@@ -1,6 +1,6 @@
 ifchain startup: three slots from power-up, 50 MHz tone in sine and cosine phase and without it
 
-.param tone_amp=1m tone_phase=0
+.param tone_amp=0.2m tone_phase=0
 
 .include $ROOT/benches/slot_sources.inc
 
@@ -17,7 +17,7 @@ set wr_vecnames
 op
 let cm_settled = (v(xdut.out5p) + v(xdut.out5n))/2
 ac lin 1 50e6 50e6
-let amplitude_settled = mag(v(xdut.out5p) - v(xdut.out5n)) * 1m
+let amplitude_settled = mag(v(xdut.out5p) - v(xdut.out5n)) * 0.2m
 echo "amplitude = $&amplitude_settled" > settled.txt
 echo "cm = $&op1.cm_settled" >> settled.txt
 

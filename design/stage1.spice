@@ -28,10 +28,10 @@ XMfb_nn rfn en inn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68
 XMfb_pn rfn en_b inn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
 
 * PRECHARGE
-XMpre_np outp pre inp vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ shorts input to output in 10 ns of precharge
-XMpre_pp outp pre_b inp vdd sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u $ twice the NMOS, balances charge injection
-XMpre_nn outn pre inn vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ matches the other side
-XMpre_pn outn pre_b inn vdd sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u $ matches the other side
+XMpre_np outp pre inp vss sg13_lv_nmos w=7.5u l=0.3u ng=1 ad=2.55p as=2.55p pd=15.7u ps=15.7u $ about 1.2 kohm at mid-rail at slow_cold, settles Cin within the precharge
+XMpre_pp outp pre_b inp vdd sg13_lv_pmos w=15u l=0.3u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u $ twice the NMOS, balances charge injection
+XMpre_nn outn pre inn vss sg13_lv_nmos w=7.5u l=0.3u ng=1 ad=2.55p as=2.55p pd=15.7u ps=15.7u $ matches the other side
+XMpre_pn outn pre_b inn vdd sg13_lv_pmos w=15u l=0.3u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u $ matches the other side
 
 * WIRE LOAD
 Cwire_outp outp vss 5f $ estimated wire load

@@ -28,10 +28,10 @@ XMfb_nn rfn en inn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68
 XMfb_pn rfn en_b inn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
 
 * PRECHARGE
-XMpre_np outp pre inp vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ scaled with the input capacitance
-XMpre_pp outp pre_b inp vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS, balances charge injection
-XMpre_nn outn pre inn vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches the other side
-XMpre_pn outn pre_b inn vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches the other side
+XMpre_np outp pre inp vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ about 2 kohm at mid-rail at slow_cold, settles the coupling node within the precharge
+XMpre_pp outp pre_b inp vdd sg13_lv_pmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u $ twice the NMOS, balances charge injection
+XMpre_nn outn pre inn vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches the other side
+XMpre_pn outn pre_b inn vdd sg13_lv_pmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u $ matches the other side
 
 * WIRE LOAD
 Cwire_outp outp vss 5f $ estimated wire load

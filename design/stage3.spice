@@ -28,10 +28,10 @@ XMfb_nn rfn en inn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68
 XMfb_pn rfn en_b inn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
 
 * PRECHARGE
-XMpre_np outp pre inp vss sg13_lv_nmos w=0.7u l=0.3u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u $ scaled with the input capacitance
-XMpre_pp outp pre_b inp vdd sg13_lv_pmos w=1.4u l=0.3u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ twice the NMOS, balances charge injection
-XMpre_nn outn pre inn vss sg13_lv_nmos w=0.7u l=0.3u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u $ matches the other side
-XMpre_pn outn pre_b inn vdd sg13_lv_pmos w=1.4u l=0.3u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ matches the other side
+XMpre_np outp pre inp vss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ about 2 kohm at mid-rail at slow_cold, settles the coupling node within the precharge
+XMpre_pp outp pre_b inp vdd sg13_lv_pmos w=6u l=0.3u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u $ twice the NMOS, balances charge injection
+XMpre_nn outn pre inn vss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ matches the other side
+XMpre_pn outn pre_b inn vdd sg13_lv_pmos w=6u l=0.3u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u $ matches the other side
 
 * WIRE LOAD
 Cwire_outp outp vss 5f $ estimated wire load

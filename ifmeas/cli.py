@@ -4,8 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-from .files import MeasureError, read_settled, read_wrdata
-from .measure import band_min_db, noise_average, ppm_decode, startup_time, window_mean
+from .files import MeasureError, read_noise_totals, read_settled, read_wrdata
+from .measure import band_min_db, noise_average, noise_shares, ppm_decode, startup_time, window_mean
 
 MISSED_STARTUP_NS = 100  # figure reported when the envelope or common mode misses the window
 
@@ -59,7 +59,12 @@ def run_ac(args):
 
 def run_noise(args):
     data = _read(args, args.file, "frequency", args.vector)
-    return [("vn_in_nv", noise_average(data["frequency"], data[args.vector]) * 1e9)]
+    figures = [("vn_in_nv", noise_average(data["frequency"], data[args.vector]) * 1e9)]
+    if args.shares:
+        shares = noise_shares(*read_noise_totals(_directory(args) / args.shares))
+        figures += [(f"share_{group.removeprefix('x')}_pct", share * 100)
+                    for group, share in sorted(shares.items())]
+    return figures
 
 
 def run_startup(args):
@@ -112,7 +117,9 @@ def _parser():
         sub.add_argument("--to", dest="stop", type=_number, required=True, help="s")
 
     command("ac", run_ac, "gain_db").add_argument("--file", default="ac.dat")
-    command("noise", run_noise, "vn").add_argument("--file", default="noise.dat")
+    noise = command("noise", run_noise, "vn")
+    noise.add_argument("--file", default="noise.dat")
+    noise.add_argument("--shares", help="ngspice print of the noise2 plot, for each stage's share")
 
     startup = command("startup", run_startup, "vdiff")
     startup.add_argument("--file-sine", default="tran_sine.dat")

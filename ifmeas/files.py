@@ -78,3 +78,25 @@ def read_settled(path):
         if key not in values:
             raise MeasureError(f"{path}: no '{key} = ' line")
     return values
+
+
+def read_noise_totals(path, devices=("nsg13_lv_nmos", "nsg13_lv_pmos", "nr1")):
+    """Integrated input noise of the whole circuit and of each device, from ngspice's noise2 plot."""
+    total = None
+    parts = {}
+    for number, line in enumerate(_read_lines(path), start=1):
+        if not line.startswith("inoise_total"):
+            continue
+        name, equals, text = line.partition(" = ")
+        if not equals:
+            raise MeasureError(f"{path}:{number}: unexpected line {line!r}")
+        value = _parse_number(text.strip(), f"{path}:{number}")
+        if name == "inoise_total":
+            total = value
+        elif name.rsplit(".", 1)[-1] in devices:
+            parts[name.removeprefix("inoise_total_")] = value
+    if total is None:
+        raise MeasureError(f"{path}: no inoise_total line")
+    if not parts:
+        raise MeasureError(f"{path}: no device noise lines")
+    return total, parts

@@ -167,3 +167,21 @@ def worst(values, sense):
     if sense == "max":
         return float(values.max())
     raise MeasureError(f"sense must be 'min' or 'max', got {sense!r}")
+
+
+def noise_shares(total, parts, depth=2):
+    """Share of the integrated noise power of each instance at the given depth of the hierarchy.
+
+    Device names look like n.xdut.xstage1.xmmain_np.nsg13_lv_nmos; depth 2 groups them by stage.
+    The device powers must add up to the total, so a missing or foreign device is caught.
+    """
+    groups = {}
+    for name, value in parts.items():
+        path = name.split(".")
+        if len(path) <= depth:
+            raise MeasureError(f"device {name} lies above depth {depth}")
+        groups[path[depth]] = groups.get(path[depth], 0.0) + value ** 2
+    power = sum(groups.values())
+    if not math.isclose(power, total ** 2, rel_tol=0.01):
+        raise MeasureError(f"device noise adds to {math.sqrt(power):.4g}, total is {total:.4g}")
+    return {group: value / power for group, value in groups.items()}
