@@ -10,6 +10,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PHASES = (0, 90, 180, 270)
+DETECTION_MV = 3  # the specification's least rise over an empty slot
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -93,6 +94,7 @@ def main():
     # RECORD
     names = ("delta_26_mv", "delta_74_mv", "errors")
     lines = [
+        "Written by make ppm-worst-offset (scripts/ppm_worst_offset.py).",
         f"ppm at tt with the mismatch of seed {seed}, run on {datetime.date.today()}",
         f"offset of that seed: {samples[seed]:.3f} mV (largest of {len(samples)} samples)",
         "run            " + "".join(f"{name:>13s}" for name in names),
@@ -107,6 +109,9 @@ def main():
     record = ROOT / args.record
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(text)
+    errors = sum(results[phase]["errors"] for phase in PHASES)
+    if lowest < DETECTION_MV or errors:
+        sys.exit(f"detection missed: lowest rise {lowest:.3f} mV, {errors:.0f} errors")
 
 
 if __name__ == "__main__":

@@ -48,10 +48,27 @@ not valid, because the coupling capacitors must first be recharged.
 ## Results
 
 All figures are from the schematic (transistors with junction areas and estimated wire loads), at
-the three locked corners, as the full `signoff run signoff/ifchain.toml` printed them (run
-FULLRUN). Nothing is extracted and no model exists yet.
+the three locked corners, from one full `signoff run signoff/ifchain.toml` of the committed
+design (verdict SIGNOFF OPEN, because the rows below the table are not built yet). Nothing is
+extracted and no model exists yet.
 
-RESULTS_TABLE
+| row | limit | tt | slow_cold | fast_hot | source |
+| --- | --- | --- | --- | --- | --- |
+| gain, 26 to 74 MHz, from the source EMF to the rectifier input | at least 34 dB | 41.2 dB | 39.2 dB | 40.3 dB | schematic |
+| start-up, slot 3 | at most 20 ns | 14.6 ns | 19.7 ns | 14.4 ns | schematic |
+| input noise, 26 to 74 MHz (.noise estimate, awake) | at most 6 nV/rtHz | 4.47 | 5.31 | 4.57 | schematic |
+| offset at the rectifier input, 3 sigma of 30 samples | within 50 mV | -9.0 to 10.0 mV | | | schematic |
+| detection, 1 mV at 26 MHz | at least 3 mV | 18.2 mV | 18.6 mV | 11.8 mV | schematic |
+| detection, 1 mV at 74 MHz | at least 3 mV | 13.1 mV | 8.7 mV | 9.5 mV | schematic |
+| PPM symbols decoded wrongly | 0 | 0 | 0 | 0 | schematic |
+| average supply current, sequencer included | at most 220 uA | 182 uA | | | schematic |
+| latch margin, worst stage | at least 6 dB | 13.0 dB | 13.0 dB | 13.1 dB | schematic |
+| start-up at tt (stretch) | at most 10 ns | 14.6 ns, missed | | | schematic |
+
+The model rows, the sequencer's testbench and flow rows and the stretch rows on the model are not
+measured yet. Start-up at slow_cold meets its limit by only 0.3 ns, and the cold start from
+power-up (slot 1, printed as startup_cold_ns) reads 100 ns there, which means not settled within
+the window. The plan allows three slots for the cold start.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which
 `make test` prints.
