@@ -4,16 +4,7 @@ ifchain ppm: whole strip with the sequencer, a 26 MHz symbol and a 74 MHz symbol
 * Symbol 0 carries its 26 MHz pulse in slot 3, symbol 1 its 74 MHz pulse in slot 6.
 .param pulse_amp=1m if_phase=0
 
-* SUPPLY
-Vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
-
-* CLOCK, RESET AND RUN
-Vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-Rclk clk_src clk 50
-Vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
-Rrst rst_src rst_n 200
-Vrun run_src 0 pwl(0 0 61n 0 61.1n {vdd})
-Rrun run_src run 200
+.include $ROOT/benches/sequencer_sources.inc
 
 * SEQUENCER
 .include $ROOT/syn/sequencer_cosim.spice
@@ -21,9 +12,6 @@ Xseq clk rst_n run en_seq pre_seq rel_seq vdd 0 sequencer_cosim
 Ren en_seq en 200
 Rpre pre_seq pre 200
 Rrel rel_seq rel 200
-
-* REFERENCE CURRENT, GATED WITH EN
-Giref vdd iref en 0 {10u/vdd}
 
 * MIXER SOURCE
 * The mixer wakes with the strip and its common mode steps by 20 mV at enable.

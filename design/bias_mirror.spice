@@ -1,5 +1,3 @@
-* bias_mirror: gated NMOS mirror for the rectifier tails
-
 .subckt bias_mirror iref en en_b tail tail_ref vss
 
 * INPUT GATE

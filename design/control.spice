@@ -1,5 +1,3 @@
-* control: standard-cell buffers for the slot controls
-
 .subckt control en pre rel en_o en_b pre_o pre_b rel_o rel_b vdd vss
 
 * ENABLE

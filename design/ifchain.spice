@@ -4,21 +4,21 @@
 Xcontrol en pre rel en_o en_b pre_o pre_b rel_o rel_b vdd vss control
 
 * INPUT COUPLING
-XCinp inp in1p cap_cmim w=46.2u l=46.2u $ 3.2 pF, 12 x stage1 input
+XCinp inp in1p cap_cmim w=46.2u l=46.2u $ 3.2 pF, input corner near 1 MHz with stage1's Rf
 XCinn inn in1n cap_cmim w=46.2u l=46.2u $ matches XCinp
 
 * GAIN STAGES
 Xstage1 in1p in1n out1p out1n en_o en_b pre_o pre_b vdd vss stage1
-XCc1p out1p in2p cap_cmim w=32.7u l=32.7u $ 1.6 pF, 20 x stage2 input
+XCc1p out1p in2p cap_cmim w=32.7u l=32.7u $ 1.6 pF, corner near 1 MHz with stage2's Rf
 XCc1n out1n in2n cap_cmim w=32.7u l=32.7u $ matches XCc1p
 Xstage2 in2p in2n out2p out2n en_o en_b pre_o pre_b vdd vss stage2
-XCc2p out2p in3p cap_cmim w=25.8u l=25.8u $ 1 pF, 20 x stage3 input
+XCc2p out2p in3p cap_cmim w=25.8u l=25.8u $ 1 pF, corner near 1 MHz with stage3's Rf
 XCc2n out2n in3n cap_cmim w=25.8u l=25.8u $ matches XCc2p
 Xstage3 in3p in3n out3p out3n en_o en_b pre_o pre_b vdd vss stage3
-XCc3p out3p in4p cap_cmim w=25.8u l=25.8u $ 1 pF, 20 x stage3 input
+XCc3p out3p in4p cap_cmim w=25.8u l=25.8u $ 1 pF, corner near 1 MHz with stage3's Rf
 XCc3n out3n in4n cap_cmim w=25.8u l=25.8u $ matches XCc3p
 Xstage4 in4p in4n out4p out4n en_o en_b pre_o pre_b vdd vss stage3
-XCc4p out4p in5p cap_cmim w=32.7u l=32.7u $ 1.6 pF, 20 x stage5 input
+XCc4p out4p in5p cap_cmim w=32.7u l=32.7u $ 1.6 pF, corner near 1 MHz with stage5's Rf
 XCc4n out4n in5n cap_cmim w=32.7u l=32.7u $ matches XCc4p
 Xstage5 in5p in5n out5p out5n en_o en_b pre_o pre_b vdd vss stage5
 

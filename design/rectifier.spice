@@ -1,5 +1,3 @@
-* rectifier: square-law NMOS pair detector with a replica and held RC filters
-
 .subckt rectifier inp inn tail tail_ref rel rel_b det det_ref vdd vss
 
 * DETECTOR PAIR

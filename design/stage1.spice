@@ -1,7 +1,7 @@
 .subckt stage1 inp inn outp outn en en_b pre pre_b vdd vss
 
 * HEADER
-XMhead vddi en_b vdd vdd sg13_lv_pmos w=55u l=0.13u ng=14 ad=9.35p as=10.7p pd=59.8u ps=68.3u $ drops about 30 mV at 0.8 mA, tt
+XMhead vddi en_b vdd vdd sg13_lv_pmos w=55u l=0.13u ng=14 ad=9.35p as=10.7p pd=59.8u ps=68.3u $ drops 30 mV awake at tt
 
 * MAIN INVERTERS
 XMmain_np outp inp vss vss sg13_lv_nmos w=15u l=0.3u ng=6 ad=2.55p as=3.4p pd=17u ps=22.7u $ gm about 5 mS a side at tt sets the input noise
@@ -14,7 +14,7 @@ XMself_np outp outp vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8
 XMself_pp outp outp vddi vdd sg13_lv_pmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u $ same ratio as the main inverter
 XMself_nn outn outn vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches the other side
 XMself_pn outn outn vddi vdd sg13_lv_pmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u $ same ratio as the main inverter
-XMcross_np outn outp vss vss sg13_lv_nmos w=1.35u l=0.3u ng=1 ad=0.459p as=0.459p pd=3.38u ps=3.38u $ a third of the self-loaded pair leaves about 10 dB of latch margin
+XMcross_np outn outp vss vss sg13_lv_nmos w=1.35u l=0.3u ng=1 ad=0.459p as=0.459p pd=3.38u ps=3.38u $ a third of the self-loaded pair leaves 13 dB of latch margin
 XMcross_pp outn outp vddi vdd sg13_lv_pmos w=2.7u l=0.3u ng=1 ad=0.918p as=0.918p pd=6.08u ps=6.08u $ same ratio as the main inverter
 XMcross_nn outp outn vss vss sg13_lv_nmos w=1.35u l=0.3u ng=1 ad=0.459p as=0.459p pd=3.38u ps=3.38u $ matches the other side
 XMcross_pn outp outn vddi vdd sg13_lv_pmos w=2.7u l=0.3u ng=1 ad=0.918p as=0.918p pd=6.08u ps=6.08u $ same ratio as the main inverter

@@ -1,10 +1,10 @@
 .subckt stage3 inp inn outp outn en en_b pre pre_b vdd vss
 
 * HEADER
-XMhead vddi en_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.7u ps=21.4u $ drops about 30 mV at 0.14 mA, tt
+XMhead vddi en_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.7u ps=21.4u $ drops 31 mV awake at tt
 
 * MAIN INVERTERS
-XMmain_np outp inp vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ quarter of stage1, noise no longer matters here
+XMmain_np outp inp vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ a sixth of stage1, its noise share is below 6%
 XMmain_pp outp inp vddi vdd sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u $ twice the NMOS puts the trip point near 0.52 V
 XMmain_nn outn inn vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ matches the other side
 XMmain_pn outn inn vddi vdd sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u $ matches the other side
@@ -14,7 +14,7 @@ XMself_np outp outp vss vss sg13_lv_nmos w=1.1u l=0.3u ng=1 ad=0.374p as=0.374p 
 XMself_pp outp outp vddi vdd sg13_lv_pmos w=2.2u l=0.3u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u $ same ratio as the main inverter
 XMself_nn outn outn vss vss sg13_lv_nmos w=1.1u l=0.3u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u $ matches the other side
 XMself_pn outn outn vddi vdd sg13_lv_pmos w=2.2u l=0.3u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u $ same ratio as the main inverter
-XMcross_np outn outp vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ latch margin about 12 dB
+XMcross_np outn outp vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ latch margin about 14 dB
 XMcross_pp outn outp vddi vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same ratio as the main inverter
 XMcross_nn outp outn vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ matches the other side
 XMcross_pn outp outn vddi vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same ratio as the main inverter

@@ -1,10 +1,10 @@
 .subckt stage5 inp inn outp outn en en_b pre pre_b vdd vss
 
 * HEADER
-XMhead vddi en_b vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 ad=2.55p as=3.83p pd=16.4u ps=24.5u $ drops about 30 mV at 0.22 mA, tt
+XMhead vddi en_b vdd vdd sg13_lv_pmos w=15u l=0.13u ng=4 ad=2.55p as=3.83p pd=16.4u ps=24.5u $ drops 33 mV awake at tt
 
 * MAIN INVERTERS
-XMmain_np outp inp vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ drives the rectifier gates, pole above 120 MHz at slow_cold
+XMmain_np outp inp vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ drives the rectifier gates, pole near 680 MHz at tt
 XMmain_pp outp inp vddi vdd sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.4u $ twice the NMOS puts the trip point near 0.52 V
 XMmain_nn outn inn vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ matches the other side
 XMmain_pn outn inn vddi vdd sg13_lv_pmos w=8u l=0.3u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.4u $ matches the other side
@@ -14,7 +14,7 @@ XMself_np outp outp vss vss sg13_lv_nmos w=1.8u l=0.3u ng=1 ad=0.612p as=0.612p 
 XMself_pp outp outp vddi vdd sg13_lv_pmos w=3.6u l=0.3u ng=1 ad=1.22p as=1.22p pd=7.88u ps=7.88u $ same ratio as the main inverter
 XMself_nn outn outn vss vss sg13_lv_nmos w=1.8u l=0.3u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u $ matches the other side
 XMself_pn outn outn vddi vdd sg13_lv_pmos w=3.6u l=0.3u ng=1 ad=1.22p as=1.22p pd=7.88u ps=7.88u $ same ratio as the main inverter
-XMcross_np outn outp vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ latch margin about 12 dB
+XMcross_np outn outp vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ latch margin about 14 dB
 XMcross_pp outn outp vddi vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same ratio as the main inverter
 XMcross_nn outp outn vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
 XMcross_pn outp outn vddi vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same ratio as the main inverter
