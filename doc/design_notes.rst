@@ -119,6 +119,11 @@ Open at the end of the first cut
 
 - The rectifier filter settles to 98% in 75 to 76 ns at slow_cold, just over the 75 ns window,
   and leaves about 20% peak-to-peak ripple at 26 MHz in a block run at tt.
-- Stage3 and stage4 poles are about 250 MHz at tt, below the 300 MHz that the plan gives for
+- Stage3 and stage4 poles are about 250 MHz at tt (ac bench), below the 300 MHz aimed at for
   slow_cold.
 - The mirror tails leak up to 16 nA each in sleep at fast_hot.
+- The stage1 input droops by 23 mV in common mode over the 0.9 us of sleep at fast_hot (a
+  scratch copy of the startup deck at fast_hot, slot 2 to slot 3), against the 5 mV aimed at.
+  The 7.5 um precharge NMOS, with its gate at 0 V and 0.5 V across it, leaks below threshold. The
+  precharge restores it every slot, and start-up at fast_hot still reads 14.4 ns, but a
+  shorter or stacked off-state path is to be tried.

@@ -29,7 +29,7 @@ precharged to its own bias point at wake-up, so no bias time constant is waited 
 | en | input | 1 powers the stages, mirror and rectifier and closes the Rf switches |
 | pre | input | 1 shorts every stage input to its output |
 | rel | input | 1 connects the detector filters, 0 holds det and det_ref |
-| det, det_ref | output | held detector voltage and its reference; the demodulator compares det - det_ref. At most 0.3 pF and 1 nA of leakage on each, leakages matched |
+| det, det_ref | output | held detector voltage and its reference, compared as det - det_ref by the demodulator. At most 0.3 pF and 1 nA of leakage on each, leakages matched |
 
 The sequencer (`rtl/sequencer.sv`) has the ports clk (100 MHz), rst_n (asynchronous assert,
 synchronous release), run, en, pre and rel. run is a synchronous level. en rises on the first
@@ -48,9 +48,10 @@ not valid, because the coupling capacitors must first be recharged.
 ## Results
 
 All figures are from the schematic (transistors with junction areas and estimated wire loads), at
-the three locked corners, from one full `signoff run signoff/ifchain.toml` of the committed
-design (verdict SIGNOFF OPEN, because the rows below the table are not built yet). Nothing is
-extracted and no model exists yet.
+the three locked corners. They come from `signoff run signoff/ifchain.toml` as `make test` ran it
+in `.ci/run` on a fresh clone on 2026-12-19, with the verdict SIGNOFF OPEN because the rows below
+the table are not built yet. Two such runs gave the same values. Nothing is extracted and no
+model exists yet.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 | --- | --- | --- | --- | --- | --- |
@@ -66,9 +67,12 @@ extracted and no model exists yet.
 | start-up at tt (stretch) | at most 10 ns | 14.6 ns, missed | | | schematic |
 
 The model rows, the sequencer's testbench and flow rows and the stretch rows on the model are not
-measured yet. Start-up at slow_cold meets its limit by only 0.3 ns, and the cold start from
-power-up (slot 1, printed as startup_cold_ns) reads 100 ns there, which means not settled within
-the window. The plan allows three slots for the cold start.
+measured yet. Start-up at slow_cold meets its limit by only 0.3 ns. The cold start from power-up
+(slot 1, printed as startup_cold_ns) reads 63 ns at tt, 100 ns at slow_cold (not settled within
+the window) and 22 ns at fast_hot, which is why the first three slots are not valid. Stage1 gives
+72% of the noise at tt and stage2 21% (share_stage1_pct and share_stage2_pct of the noise bench).
+At the offset run's worst seed, ppm at tt reads a lowest rise of 9.8 mV over four IF phases
+(`make ppm-worst-offset`, recorded in doc/runs/ppm_worst_offset.txt).
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which
 `make test` prints.
@@ -83,7 +87,8 @@ make ppm-worst-offset   # ppm at tt with the offset run's worst mismatch seed, r
 
 The project needs `signoff`, the sign-off command installed on the design machines, with
 ngspice 45 (XSPICE and d_cosim), Icarus Verilog, Yosys and the IHP SG13G2 kit under `PDK_ROOT`.
-Measurements are Python with numpy (`ifmeas/`), tested with pytest. Only a run whose last line is
+Measurements are Python with numpy (`ifmeas/`), tested with pytest. They need no scipy routine
+yet, so scipy is not installed. Only a run whose last line is
 SIGNOFF PASS is signed off. While items stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ## Layout of the repository
