@@ -17,7 +17,7 @@ set wr_vecnames
 op
 let cm_settled = (v(xdut.out5p) + v(xdut.out5n))/2
 ac lin 1 50e6 50e6
-let amplitude_settled = mag(v(xdut.out5p) - v(xdut.out5n)) * 0.2m
+let amplitude_settled = mag(v(xdut.out5p) - v(xdut.out5n))
 echo "amplitude = $&amplitude_settled" > settled.txt
 echo "cm = $&op1.cm_settled" >> settled.txt
 

@@ -24,8 +24,8 @@ def figures(text):
 
 
 def run(command, cwd):
-    print("+", " ".join(command) if isinstance(command, list) else command, flush=True)
-    subprocess.run(command, cwd=cwd, check=True, shell=isinstance(command, str))
+    print("+", " ".join(command), flush=True)
+    subprocess.run(command, cwd=cwd, check=True)
 
 
 def main():
@@ -79,11 +79,14 @@ def main():
             sys.exit("if_phase parameter not found in the ppm deck")
         (work / "run.sp").write_text(phased)
         log = open(work / "run.log", "w")
-        runs[phase] = (work, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
-                                              stderr=subprocess.STDOUT))
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        runs[phase] = (work, process, log)
     results = {}
-    for phase, (work, process) in runs.items():
-        if process.wait() != 0:
+    for phase, (work, process, log) in runs.items():
+        status = process.wait()
+        log.close()
+        if status != 0:
             sys.exit(f"ngspice failed at phase {phase}, see {work / 'run.log'}")
         result = subprocess.run(post, cwd=ROOT, shell=True, capture_output=True, text=True,
                                 env={**os.environ, "SIGNOFF_DIR": str(work)})
