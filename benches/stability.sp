@@ -21,7 +21,7 @@ Rvrelb relb_src rel_b 200
 Vbias bias 0 {vdd/2}
 
 * STAGES WITH THEIR REAL LOADS
-* Each stage drives its coupling capacitor into the next stage, stage5 drives the rectifier.
+* Each stage drives its coupling capacitor into the next stage, the fifth stage (stage2 cell) drives the rectifier.
 XCa1p bias a1p cap_cmim w=46.2u l=46.2u
 XCa1n bias a1n cap_cmim w=46.2u l=46.2u
 X1 a1p a1n o1p o1n en en_b pre pre_b vdd 0 stage1
@@ -39,10 +39,10 @@ XCa3n bias a3n cap_cmim w=25.8u l=25.8u
 X3 a3p a3n o3p o3n en en_b pre pre_b vdd 0 stage3
 XCo3p o3p l3p cap_cmim w=32.7u l=32.7u
 XCo3n o3n l3n cap_cmim w=32.7u l=32.7u
-XL3 l3p l3n m3p m3n en en_b pre pre_b vdd 0 stage5
+XL3 l3p l3n m3p m3n en en_b pre pre_b vdd 0 stage2
 XCa5p bias a5p cap_cmim w=32.7u l=32.7u
 XCa5n bias a5n cap_cmim w=32.7u l=32.7u
-X5 a5p a5n o5p o5n en en_b pre pre_b vdd 0 stage5
+X5 a5p a5n o5p o5n en en_b pre pre_b vdd 0 stage2
 XL5 o5p o5n tail tail_ref rel rel_b det det_ref vdd 0 rectifier
 XB5 iref en en_b tail tail_ref 0 bias_mirror
 Iref vdd iref 10u

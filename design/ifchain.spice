@@ -18,9 +18,9 @@ Xstage3 in3p in3n out3p out3n en_o en_b pre_o pre_b vdd vss stage3
 XCc3p out3p in4p cap_cmim w=25.8u l=25.8u $ 1 pF, corner near 1 MHz with stage3's Rf
 XCc3n out3n in4n cap_cmim w=25.8u l=25.8u $ matches XCc3p
 Xstage4 in4p in4n out4p out4n en_o en_b pre_o pre_b vdd vss stage3
-XCc4p out4p in5p cap_cmim w=32.7u l=32.7u $ 1.6 pF, corner near 1 MHz with stage5's Rf
+XCc4p out4p in5p cap_cmim w=32.7u l=32.7u $ 1.6 pF, corner near 1 MHz with the fifth stage's Rf
 XCc4n out4n in5n cap_cmim w=32.7u l=32.7u $ matches XCc4p
-Xstage5 in5p in5n out5p out5n en_o en_b pre_o pre_b vdd vss stage5
+Xstage5 in5p in5n out5p out5n en_o en_b pre_o pre_b vdd vss stage2 $ lighter load than Cc2 puts on stage2, pole near 640 MHz at tt
 
 * DETECTOR
 Xrectifier out5p out5n tail tail_ref rel_o rel_b det det_ref vdd vss rectifier

@@ -5,7 +5,7 @@ XMp vdd inp tail vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.
 XMn vdd inn tail vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68e-06 ps=1.736e-05 $ matches XMp
 
 * COMMON-MODE DIVIDER
-XRcmp inp cm vss rppd w=0.5u l=384u b=0 $ 200 kohm, light load on stage5
+XRcmp inp cm vss rppd w=0.5u l=384u b=0 $ 200 kohm, light load on the fifth stage
 XRcmn inn cm vss rppd w=0.5u l=384u b=0 $ 200 kohm, matches Rcmp
 
 * REPLICA PAIR

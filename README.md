@@ -13,7 +13,7 @@ precharged to its own bias point at wake-up, so no bias time constant is waited 
 
 ```
         Cin           Cc1           Cc2           Cc3           Cc4
- inp --||--[stage1]--||--[stage2]--||--[stage3]--||--[stage3]--||--[stage5]--[rectifier]-- det
+ inp --||--[stage1]--||--[stage2]--||--[stage3]--||--[stage3]--||--[stage2]--[rectifier]-- det
  inn --||--   (each line is a differential pair)                                  |    |  det_ref
  iref ------------------------------------------------------------[bias_mirror]--+----+
  clk, rst_n, run --[sequencer]-- en, pre, rel --[control]-- en_o, en_b, pre_o, pre_b, rel_o, rel_b
