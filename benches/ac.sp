@@ -1,7 +1,9 @@
 ifchain ac: awake gain from the source EMF to the rectifier input
 
+.param differential=1 common=0 ripple=0
+
 * SUPPLY AND CONTROLS
-Vdd vdd 0 {vdd}
+Vdd vdd 0 dc {vdd} ac {ripple}
 Ven en_src 0 {vdd}
 Rven en_src en 200
 Vpre pre_src 0 0
@@ -13,8 +15,8 @@ Iref vdd iref 10u
 * MIXER SOURCE
 Vsig sig 0 dc 0 ac 1
 Vcm cm 0 {vdd/2}
-Esp sp cm sig 0 0.5
-Esn sn cm sig 0 -0.5
+Esp sp cm sig 0 {0.5*differential + common}
+Esn sn cm sig 0 {-0.5*differential + common}
 Rsp sp inp 500
 Rsn sn inn 500
 
@@ -63,5 +65,22 @@ echo "pole_stage5_mhz = $&pole_stage5_mhz"
 set wr_singlescale
 set wr_vecnames
 wrdata ac.dat gain_db
+
+* COMMON-MODE AND SUPPLY GAIN
+* Output common mode over input common mode, and over supply ripple, at 50 MHz
+alterparam differential=0
+alterparam common=1
+reset
+ac lin 1 50e6 50e6
+let cm_out = (v(xdut.out5p) + v(xdut.out5n))/2
+let cm_gain_db = db(cm_out)
+echo "cm_gain_db = $&cm_gain_db"
+alterparam common=0
+alterparam ripple=1
+reset
+ac lin 1 50e6 50e6
+let cm_out = (v(xdut.out5p) + v(xdut.out5n))/2
+let supply_gain_db = db(cm_out)
+echo "supply_gain_db = $&supply_gain_db"
 .endc
 .end

@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 from .files import MeasureError, read_noise_totals, read_settled, read_wrdata
-from .measure import band_min_db, noise_average, noise_shares, ppm_decode, startup_time, window_mean
+from .measure import (band_min_db, noise_average, noise_shares, ppm_decode, slot_holds, startup_time,
+                      window_mean)
 
 MISSED_STARTUP_NS = 100  # figure reported when the envelope or common mode misses the window
 
@@ -24,6 +25,13 @@ def _number(text):
 
 def _numbers(text):
     return [_number(part) for part in text.split(",")]
+
+
+def _slots(text):
+    try:
+        return [int(part) for part in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"slots must be a comma list of whole numbers, got {text!r}") from None
 
 
 def _symbols(text):
@@ -89,8 +97,16 @@ def run_offset(args):
 def run_ppm(args):
     if len(args.names) != len(args.symbols):
         raise MeasureError(f"{len(args.names)} names for {len(args.symbols)} symbols")
-    data = _read(args, args.file, "time", args.vector)
-    deltas, errors = ppm_decode(data["time"], data[args.vector], args.holds, args.symbols)
+    if args.holds is not None:
+        data = _read(args, args.file, "time", args.vector)
+        holds = args.holds
+    else:
+        if args.first_enable is None:
+            raise MeasureError("--slots needs --first-enable")
+        data = _read(args, args.file, "time", args.vector, args.enable_vector)
+        holds = slot_holds(data["time"], data[args.enable_vector], args.slots, args.hold,
+                           args.first_enable, args.period, args.tolerance)
+    deltas, errors = ppm_decode(data["time"], data[args.vector], holds, args.symbols)
     return [(name, delta * 1e3) for name, delta in zip(args.names, deltas)] + [("errors", errors)]
 
 
@@ -137,7 +153,14 @@ def _parser():
 
     ppm = command("ppm", run_ppm, "vdet")
     ppm.add_argument("--file", default="tran.dat")
-    ppm.add_argument("--holds", type=_numbers, required=True, help="s, two per symbol")
+    held = ppm.add_mutually_exclusive_group(required=True)
+    held.add_argument("--holds", type=_numbers, help="s, two per symbol")
+    held.add_argument("--slots", type=_slots, help="enable edges to hold after, two per symbol")
+    ppm.add_argument("--enable-vector", default="enable")
+    ppm.add_argument("--hold", type=_number, default=990e-9, help="s after the slot's enable edge")
+    ppm.add_argument("--first-enable", type=_number, help="s, first enable edge the deck assumes")
+    ppm.add_argument("--period", type=_number, default=1e-6, help="s")
+    ppm.add_argument("--tolerance", type=_number, default=1e-9, help="s")
     ppm.add_argument("--symbols", type=_symbols, required=True)
     ppm.add_argument("--names", type=_names, default=["delta_26_mv", "delta_74_mv"])
 

@@ -134,6 +134,43 @@ def window_mean(t, value, t0, t1):
     return _trapezoid(*_cut(t, value, t0, t1)) / (t1 - t0)
 
 
+def rising_edges(t, value, threshold):
+    t, value = _trace(t, value, "time", "enable")
+    above = value > threshold
+    starts = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (threshold - value[starts]) / (value[starts + 1] - value[starts])
+    return t[starts] + fraction * (t[starts + 1] - t[starts])
+
+
+def slot_holds(t, enable, slots, hold, first, period, tolerance):
+    """Hold times, each a fixed delay after its slot's measured enable edge.
+
+    The deck places its pulses for slots that start at first + k period, so every enable edge in
+    the data must lie within the tolerance of that grid, and none may be missing.
+    """
+    t = _samples(t, "time")
+    enable = _samples(enable, "enable")
+    if not period > 0 or not tolerance > 0:
+        raise MeasureError("period and tolerance must be positive")
+    if not slots or any(slot < 1 for slot in slots):
+        raise MeasureError(f"slots are counted from 1, got {slots}")
+    high = float(enable.max())
+    if not high > float(enable.min()):
+        raise MeasureError("enable never changes")
+    edges = rising_edges(t, enable, (high + float(enable.min())) / 2)
+    if edges.size == 0:
+        raise MeasureError("enable never rises")
+    expected = first + period * np.arange(edges.size)
+    moved = np.flatnonzero(np.abs(edges - expected) > tolerance)
+    if moved.size:
+        index = moved[0]
+        raise MeasureError(f"enable edge {index + 1} at {edges[index]:.6g} s, the pulses assume "
+                           f"{expected[index]:.6g} s")
+    if max(slots) > edges.size:
+        raise MeasureError(f"slot {max(slots)} asked for, enable rises {edges.size} times")
+    return [float(edges[slot - 1] + hold) for slot in slots]
+
+
 def ppm_decode(t, det_minus_ref, hold_times, symbols):
     t, held_trace = _trace(t, det_minus_ref, "time", "detector")
     hold_times = _samples(hold_times, "hold times", minimum=1)

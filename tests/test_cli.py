@@ -182,3 +182,27 @@ def test_ppm_errors_counted(tmp_path):
 def test_ppm_bad_symbols_refused(tmp_path, symbols):
     write_ppm(tmp_path, [5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3])
     assert refused(run(*ppm_args(tmp_path, symbols)))
+
+
+def write_ppm_with_enable(folder, levels, first_enable):
+    t = np.linspace(0, 4000 * NS, 40001)
+    slot = np.minimum(t // 1e-6, 3).astype(int)
+    phase = t - slot * 1e-6 - first_enable
+    enable = np.where((phase >= 0) & (phase < 100 * NS), 1.2, 0.0)
+    write_wrdata(folder / "tran.dat", {"time": t, "vdet": np.asarray(levels)[slot], "enable": enable})
+
+
+def test_ppm_holds_from_enable_edges(tmp_path):
+    write_ppm_with_enable(tmp_path, [5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3], 65 * NS)
+    result = run("ppm", "--dir", tmp_path, "--slots", "1,2,3,4", "--hold", "500e-9", "--first-enable", "65e-9",
+                 "--symbols", "0,1", "--names", "delta_26_mv,delta_74_mv")
+    assert figures(result) == {"delta_26_mv": pytest.approx(4.4), "delta_74_mv": pytest.approx(4.0),
+                               "errors": 0}
+
+
+def test_ppm_moved_enable_refused(tmp_path):
+    write_ppm_with_enable(tmp_path, [5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3], 75 * NS)
+    assert refused(run("ppm", "--dir", tmp_path, "--slots", "1,2,3,4", "--hold", "500e-9",
+                       "--first-enable", "65e-9", "--symbols", "0,1", "--names", "delta_26_mv,delta_74_mv"))
+    assert refused(run("ppm", "--dir", tmp_path, "--slots", "1,2,3,4", "--symbols", "0,1",
+                       "--names", "delta_26_mv,delta_74_mv"))

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from ifmeas import (MeasureError, band_min_db, envelope, noise_average, ppm_decode, settle_time,
-                    startup_time, window_mean, worst)
+from ifmeas import (MeasureError, band_min_db, envelope, noise_average, ppm_decode, rising_edges,
+                    settle_time, slot_holds, startup_time, window_mean, worst)
 
 NS = 1e-9
 MHZ = 1e6
@@ -335,6 +335,46 @@ def test_ppm_bad_input_refused(holds, symbols):
     t, det = held_slots([5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3])
     with pytest.raises(MeasureError):
         ppm_decode(t, det, holds, symbols)
+
+
+# SLOT EDGES
+
+def enable_trace(starts, stop=4000 * NS, step=0.05 * NS, high=1.2):
+    t = np.arange(0, stop, step)
+    enable = np.zeros(t.size)
+    for start in starts:
+        enable += high * np.clip((t - start) / (0.2 * NS), 0, 1) * np.clip((start + 100.2 * NS - t) / (0.2 * NS), 0, 1)
+    return t, enable
+
+
+def test_rising_edges_at_half_level():
+    t, enable = enable_trace([65.23 * NS, 1065.23 * NS])
+    assert rising_edges(t, enable, 0.6) == pytest.approx([65.33 * NS, 1065.33 * NS], abs=1e-14)
+
+
+def test_slot_holds_follow_measured_edges():
+    starts = [65.23 * NS + k * SLOT for k in range(4)]
+    t, enable = enable_trace(starts)
+    holds = slot_holds(t, enable, [2, 4], 990 * NS, 65.2 * NS, SLOT, 1 * NS)
+    assert holds == pytest.approx([2055.33 * NS, 4055.33 * NS], abs=1e-14)
+
+
+@pytest.mark.parametrize("late", [0, 3])
+def test_slot_holds_moved_edge_refused(late):
+    starts = [65.2 * NS + k * SLOT for k in range(4)]
+    starts[late] += 10 * NS
+    t, enable = enable_trace(starts)
+    with pytest.raises(MeasureError, match="pulses assume"):
+        slot_holds(t, enable, [1, 2], 990 * NS, 65.2 * NS, SLOT, 1 * NS)
+
+
+@pytest.mark.parametrize("slots, flat", [([5], False), ([0, 1], False), ([], False), ([1, 2], True)])
+def test_slot_holds_bad_input_refused(slots, flat):
+    t, enable = enable_trace([65.2 * NS + k * SLOT for k in range(4)])
+    if flat:
+        enable = np.zeros(t.size)
+    with pytest.raises(MeasureError):
+        slot_holds(t, enable, slots, 990 * NS, 65.2 * NS, SLOT, 1 * NS)
 
 
 # WORST CORNER
