@@ -4,7 +4,7 @@ CONFIG := signoff/ifchain.toml
 
 include syn/Makefile.inc
 
-.PHONY: all build sim test pytest signoff pending ppm-worst-offset clean
+.PHONY: all build sim test pytest signoff pending ppm-worst-offset crossed-corners clean
 
 all: build
 
@@ -25,9 +25,18 @@ pending:
 
 test: build pytest signoff pending
 
-# The ppm bench at tt, with the mismatch of the offset run's worst seed.
+# The ppm bench at the three corners, with the mismatch of the offset run's worst seed.
 ppm-worst-offset: build
-	$(PYTHON) scripts/ppm_worst_offset.py --config $(CONFIG) --record doc/runs/ppm_worst_offset.txt
+	$(PYTHON) scripts/ppm_worst_offset.py --config $(CONFIG) --corners tt,slow_cold,fast_hot --record doc/runs/ppm_worst_offset.txt
+
+# The short benches once at each crossed corner, recorded in doc/runs/.
+CROSSED := ss_low_hot,ff_low_hot,ff_high_cold,ss_fast_passives,ff_slow_passives
+crossed-corners: build
+	{ echo "Written by make crossed-corners: signoff sim scripts/crossed_corners.toml, run on $$(date +%F)."; \
+	  $(SIGNOFF) sim scripts/crossed_corners.toml ac noise stability startup ppm overload \
+	    --corner $(CROSSED) --samples 0 --out build/crossed; } > build/crossed.txt
+	mkdir -p doc/runs
+	grep -v "^Not a sign-off" build/crossed.txt > doc/runs/crossed_corners.txt
 
 clean:
 	rm -rf build

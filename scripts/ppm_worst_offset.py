@@ -28,47 +28,30 @@ def run(command, cwd):
     subprocess.run(command, cwd=cwd, check=True)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--config", required=True)
-    parser.add_argument("--record", required=True)
-    args = parser.parse_args()
-
-    # OFFSET SAMPLES
-    offset_out = ROOT / "build/ppm_worst_offset/offset"
-    run(["signoff", "sim", args.config, "offset", "--corner", "tt", "--out", str(offset_out)], ROOT)
-    samples = {}
-    for post in sorted(offset_out.glob("spec/offset/tt_sample_*/post.log")):
-        seed = int(post.parent.name.rsplit("_", 1)[1])
-        values = figures(post.read_text())
-        if "offset_mv" not in values:
-            sys.exit(f"no offset figure in {post}")
-        samples[seed] = values["offset_mv"]
-    if not samples:
-        sys.exit("the offset run gave no samples")
-    seed = max(samples, key=lambda key: abs(samples[key]))
+def ppm_with_seed(config, corner, seed):
+    """ppm at one corner, nominal and with one mismatch seed at four IF phases."""
 
     # NOMINAL PPM DECK
-    ppm_out = ROOT / "build/ppm_worst_offset/ppm"
-    run(["signoff", "sim", args.config, "ppm", "--corner", "tt", "--out", str(ppm_out)], ROOT)
-    nominal_dir = ppm_out / "spec/ppm/tt"
+    ppm_out = ROOT / f"build/ppm_worst_offset/ppm_{corner}"
+    run(["signoff", "sim", config, "ppm", "--corner", corner, "--out", str(ppm_out)], ROOT)
+    nominal_dir = ppm_out / f"spec/ppm/{corner}"
     nominal = figures((nominal_dir / "post.log").read_text())
 
-    # SAME DECK WITH THE WORST SEED, AT FOUR IF PHASES
-    # The header gets the kit's mismatch libraries and the seed, as the offset samples had them.
-    # The IF term that the offset leaves moves the held value with the phase of the pulse.
+    # SAME DECK WITH THE SEED, AT FOUR IF PHASES
+    # The corner's libraries give way to their mismatch versions, and the seed is the offset
+    # sample's. The IF term that the offset leaves moves the held value with the phase of the pulse.
     deck = (nominal_dir / "run.sp").read_text()
-    for library in ("mos_tt", "res_typ", "cap_typ", "hbt_typ"):
-        deck, count = re.subn(rf" {library}$", f" {library}_mismatch", deck, flags=re.M)
-        if count == 0:
-            sys.exit(f"library {library} not found in the ppm deck")
+    deck, count = re.subn(r"^(\.lib \S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib \w+)$", r"\1_mismatch", deck,
+                          flags=re.M)
+    if count != 5:
+        sys.exit(f"{count} corner libraries found in the ppm deck at {corner}, 5 expected")
     deck, count = re.subn(r"\.option seed=\d+", f".option seed={seed}", deck)
     if count != 1:
         sys.exit("seed option not found in the ppm deck")
     post = (nominal_dir / "post.log.cmd").read_text().split("-c ", 1)[1].strip().strip("'")
     runs = {}
     for phase in PHASES:
-        work = ROOT / f"build/ppm_worst_offset/phase_{phase}"
+        work = ROOT / f"build/ppm_worst_offset/{corner}_phase_{phase}"
         shutil.rmtree(work, ignore_errors=True)
         work.mkdir(parents=True)
         shutil.copy(ppm_out / "spice/.spiceinit", work / ".spiceinit")
@@ -87,34 +70,64 @@ def main():
         status = process.wait()
         log.close()
         if status != 0:
-            sys.exit(f"ngspice failed at phase {phase}, see {work / 'run.log'}")
+            sys.exit(f"ngspice failed at {corner}, phase {phase}, see {work / 'run.log'}")
         result = subprocess.run(post, cwd=ROOT, shell=True, capture_output=True, text=True,
                                 env={**os.environ, "SIGNOFF_DIR": str(work)})
         if result.returncode != 0:
-            sys.exit(f"ppm measurement failed at phase {phase}: {result.stderr}")
+            sys.exit(f"ppm measurement failed at {corner}, phase {phase}: {result.stderr}")
         results[phase] = figures(result.stdout)
+    return nominal, results
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--config", required=True)
+    parser.add_argument("--record", required=True)
+    parser.add_argument("--corners", default="tt,slow_cold,fast_hot", type=lambda text: text.split(","))
+    args = parser.parse_args()
+
+    # OFFSET SAMPLES
+    offset_out = ROOT / "build/ppm_worst_offset/offset"
+    run(["signoff", "sim", args.config, "offset", "--corner", "tt", "--out", str(offset_out)], ROOT)
+    samples = {}
+    for post in sorted(offset_out.glob("spec/offset/tt_sample_*/post.log")):
+        seed = int(post.parent.name.rsplit("_", 1)[1])
+        values = figures(post.read_text())
+        if "offset_mv" not in values:
+            sys.exit(f"no offset figure in {post}")
+        samples[seed] = values["offset_mv"]
+    if not samples:
+        sys.exit("the offset run gave no samples")
+    seed = max(samples, key=lambda key: abs(samples[key]))
+
+    results = {corner: ppm_with_seed(args.config, corner, seed) for corner in args.corners}
 
     # RECORD
     names = ("delta_26_mv", "delta_74_mv", "errors")
     lines = [
         "Written by make ppm-worst-offset (scripts/ppm_worst_offset.py).",
-        f"ppm at tt with the mismatch of seed {seed}, run on {datetime.date.today()}",
-        f"offset of that seed: {samples[seed]:.3f} mV (largest of {len(samples)} samples)",
-        "run            " + "".join(f"{name:>13s}" for name in names),
-        "nominal        " + "".join(f"{nominal[name]:13.3f}" for name in names),
+        f"ppm with the mismatch of seed {seed}, run on {datetime.date.today()}",
+        f"offset of that seed at tt: {samples[seed]:.3f} mV (largest of {len(samples)} samples)",
+        "corner      run            " + "".join(f"{name:>13s}" for name in names),
     ]
-    for phase in PHASES:
-        lines.append(f"seed, {phase:3d} deg  " + "".join(f"{results[phase][name]:13.3f}" for name in names))
-    lowest = min(min(results[phase]["delta_26_mv"], results[phase]["delta_74_mv"]) for phase in PHASES)
-    lines.append(f"lowest rise with the worst seed: {lowest:.3f} mV")
+    lowest = {}
+    errors = 0
+    for corner, (nominal, phased) in results.items():
+        lines.append(f"{corner:11s} nominal        " + "".join(f"{nominal[name]:13.3f}" for name in names))
+        for phase in PHASES:
+            lines.append(f"{corner:11s} seed, {phase:3d} deg  "
+                         + "".join(f"{phased[phase][name]:13.3f}" for name in names))
+        lowest[corner] = min(min(phased[phase]["delta_26_mv"], phased[phase]["delta_74_mv"]) for phase in PHASES)
+        errors += sum(phased[phase]["errors"] for phase in PHASES)
+    for corner, rise in lowest.items():
+        lines.append(f"lowest rise with the worst seed at {corner}: {rise:.3f} mV")
     text = "\n".join(lines) + "\n"
     print(text)
     record = ROOT / args.record
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(text)
-    errors = sum(results[phase]["errors"] for phase in PHASES)
-    if lowest < DETECTION_MV or errors:
-        sys.exit(f"detection missed: lowest rise {lowest:.3f} mV, {errors:.0f} errors")
+    if min(lowest.values()) < DETECTION_MV or errors:
+        sys.exit(f"detection missed: lowest rise {min(lowest.values()):.3f} mV, {errors:.0f} errors")
 
 
 if __name__ == "__main__":
