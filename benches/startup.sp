@@ -1,8 +1,10 @@
-ifchain startup: three slots from power-up, 50 MHz tone in sine and cosine phase and without it
+ifchain startup: tones at 26, 50 and 74 MHz from the precharge release, against the strip held awake
 
 .param tone_amp=0.2m tone_phase=0
 
 .include $ROOT/benches/slot_sources.inc
+.csparam release={release}
+.csparam tone_lead={tone_lead}
 
 * DEVICE UNDER TEST
 .include $ROOT/design/ifchain.spice
@@ -12,32 +14,60 @@ Xdut inp inn iref en pre rel det det_ref vdd 0 ifchain
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* SETTLED VALUES
-op
-let cm_settled = (v(xdut.out5p) + v(xdut.out5n))/2
-ac lin 1 50e6 50e6
-let amplitude_settled = mag(v(xdut.out5p) - v(xdut.out5n))
-echo "amplitude = $&amplitude_settled" > settled.txt
-echo "cm = $&op1.cm_settled" >> settled.txt
-
-* TRANSIENTS
 save v(xdut.out5p) v(xdut.out5n)
-tran 50p 2.2u 0 200p
-let vdiff = v(xdut.out5p) - v(xdut.out5n)
-let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
-wrdata tran_sine.dat vdiff vcm
-alterparam tone_phase=90
-reset
-tran 50p 2.2u 0 200p
-let vdiff = v(xdut.out5p) - v(xdut.out5n)
-let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
-wrdata tran_cosine.dat vdiff vcm
+echo "release = $&release" > timing.txt
+echo "lead = $&tone_lead" >> timing.txt
+
+* AWAKE STRIP
+* Held awake from its operating point, with no common-mode step, and given the same bursts.
+alterparam awake=1
+foreach mhz 26 50 74
+  alterparam tone_mhz=$mhz
+  alterparam tone_phase=0
+  reset
+  tran 50p 100n 0 200p
+  let vdiff = v(xdut.out5p) - v(xdut.out5n)
+  let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
+  wrdata awake_{$mhz}_sine.dat vdiff vcm
+  alterparam tone_phase=90
+  reset
+  tran 50p 100n 0 200p
+  let vdiff = v(xdut.out5p) - v(xdut.out5n)
+  let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
+  wrdata awake_{$mhz}_cosine.dat vdiff vcm
+end
+
+* WOKEN STRIP
+* Three slots from power-up, each tone in sine and cosine phase.
+alterparam awake=0
+foreach mhz 26 50 74
+  alterparam tone_mhz=$mhz
+  alterparam tone_phase=0
+  reset
+  tran 50p 2.2u 0 200p
+  let vdiff = v(xdut.out5p) - v(xdut.out5n)
+  let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
+  wrdata woken_{$mhz}_sine.dat vdiff vcm
+  alterparam tone_phase=90
+  reset
+  tran 50p 2.2u 0 200p
+  let vdiff = v(xdut.out5p) - v(xdut.out5n)
+  let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
+  wrdata woken_{$mhz}_cosine.dat vdiff vcm
+end
+
+* WITHOUT THE TONE
 alterparam tone_amp=0
 reset
 tran 50p 2.2u 0 200p
 let vdiff = v(xdut.out5p) - v(xdut.out5n)
 let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
-wrdata tran_none.dat vdiff vcm
+wrdata woken_none.dat vdiff vcm
+alterparam awake=1
+reset
+tran 50p 100n 0 200p
+let vdiff = v(xdut.out5p) - v(xdut.out5n)
+let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
+wrdata awake_none.dat vdiff vcm
 .endc
 .end

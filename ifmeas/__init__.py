@@ -1,9 +1,9 @@
-from .files import MeasureError, read_noise_totals, read_settled, read_wrdata
-from .measure import (band_min_db, envelope, noise_average, noise_shares, ppm_decode, settle_time,
+from .files import MeasureError, read_noise_totals, read_values, read_wrdata
+from .measure import (Burst, band_min_db, envelope, noise_average, noise_shares, ppm_decode, settle_time,
                       startup_time, window_mean, worst)
 
 __all__ = [
-    "MeasureError", "band_min_db", "envelope", "noise_average", "noise_shares", "ppm_decode",
-    "read_noise_totals", "read_settled",
+    "Burst", "MeasureError", "band_min_db", "envelope", "noise_average", "noise_shares", "ppm_decode",
+    "read_noise_totals", "read_values",
     "read_wrdata", "settle_time", "startup_time", "window_mean", "worst",
 ]

@@ -4,8 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-from .files import MeasureError, read_noise_totals, read_settled, read_wrdata
-from .measure import band_min_db, noise_average, noise_shares, ppm_decode, startup_time, window_mean
+from .files import MeasureError, read_noise_totals, read_values, read_wrdata
+from .measure import (Burst, band_min_db, noise_average, noise_shares, ppm_decode, startup_time, window_mean,
+                      worst)
 
 MISSED_STARTUP_NS = 100  # figure reported when the envelope or common mode misses the window
 
@@ -30,6 +31,13 @@ def _symbols(text):
     if any(part not in ("0", "1") for part in text.split(",")):
         raise argparse.ArgumentTypeError(f"symbols must be a comma list of 0 and 1, got {text!r}")
     return [int(part) for part in text.split(",")]
+
+
+def _whole_numbers(text):
+    numbers = text.split(",")
+    if not all(number.isdigit() for number in numbers) or len(set(numbers)) != len(numbers):
+        raise argparse.ArgumentTypeError(f"expected a comma list of different whole numbers, got {text!r}")
+    return numbers
 
 
 def _names(text):
@@ -68,17 +76,25 @@ def run_noise(args):
 
 
 def run_startup(args):
-    sine = _read(args, args.file_sine, "time", args.vector, args.cm_vector)
-    cosine = _read(args, args.file_cosine, "time", args.vector)
-    none = _read(args, args.file_none, "time", args.vector)
-    settled = read_settled(_directory(args) / args.settled)
-    startup = startup_time(
-        sine["time"], sine[args.vector],
-        (cosine["time"], cosine[args.vector]),
-        (none["time"], none[args.vector]),
-        sine[args.cm_vector],
-        args.enable, settled["amplitude"], settled["cm"], t_end=args.end)
-    return [(args.name, MISSED_STARTUP_NS if startup is None else startup * 1e9)]
+    directory = _directory(args)
+    timing = read_values(directory / args.timing, ("release", "lead"))
+
+    def burst(strip, mhz, start):
+        def run(name, *vectors):
+            data = read_wrdata(directory / f"{strip}_{name}.dat", ("time", *vectors))
+            return [data[vector] for vector in ("time", *vectors)]
+
+        time, sine, cm = run(f"{mhz}_sine", args.vector, args.cm_vector)
+        return Burst(sine=(time, sine), cosine=tuple(run(f"{mhz}_cosine", args.vector)),
+                     none=tuple(run("none", args.vector)), cm=(time, cm), start=start)
+
+    figures = []
+    for mhz in args.mhz:
+        woken = burst("woken", mhz, args.enable + timing["release"])
+        awake = burst("awake", mhz, timing["lead"])
+        startup = startup_time(woken, awake, args.enable, t_end=args.end)
+        figures.append((f"{args.name}_{mhz}_ns", MISSED_STARTUP_NS if startup is None else startup * 1e9))
+    return figures + [(f"{args.name}_ns", worst([value for _, value in figures], "max"))]
 
 
 def run_offset(args):
@@ -122,14 +138,14 @@ def _parser():
     noise.add_argument("--shares", help="ngspice print of the noise2 plot, for each stage's share")
 
     startup = command("startup", run_startup, "vdiff")
-    startup.add_argument("--file-sine", default="tran_sine.dat")
-    startup.add_argument("--file-cosine", default="tran_cosine.dat")
-    startup.add_argument("--file-none", default="tran_none.dat")
+    startup.add_argument("--timing", default="timing.txt",
+                         help="release after enable and lead of the awake burst")
+    startup.add_argument("--mhz", type=_whole_numbers, default=["26", "50", "74"],
+                         help="tones, as named in woken_MHZ_sine.dat and the other files")
     startup.add_argument("--cm-vector", default="vcm")
-    startup.add_argument("--settled", default="settled.txt")
     startup.add_argument("--enable", type=_number, required=True, help="s")
     startup.add_argument("--end", type=_number, required=True, help="s")
-    startup.add_argument("--name", default="startup_ns")
+    startup.add_argument("--name", default="startup", help="figures NAME_MHZ_ns and the worst, NAME_ns")
 
     offset = command("offset", run_offset, "vdiff")
     offset.add_argument("--file", default="tran.dat")

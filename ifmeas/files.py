@@ -64,17 +64,17 @@ def read_wrdata(path, required=()):
     return data
 
 
-def read_settled(path):
+def read_values(path, keys):
     values = {}
     for number, line in enumerate(_read_lines(path), start=1):
         if not line.strip():
             continue
         key, equals, text = line.partition("=")
         key = key.strip()
-        if not equals or key not in ("amplitude", "cm") or key in values:
+        if not equals or key not in keys or key in values:
             raise MeasureError(f"{path}:{number}: unexpected line {line!r}")
         values[key] = _parse_number(text.strip(), f"{path}:{number}")
-    for key in ("amplitude", "cm"):
+    for key in keys:
         if key not in values:
             raise MeasureError(f"{path}: no '{key} = ' line")
     return values

@@ -1,4 +1,5 @@
 import math
+from typing import NamedTuple
 
 import numpy as np
 
@@ -51,7 +52,8 @@ def _on_grid(t, run, name):
     if isinstance(run, tuple):
         time, values = _trace(run[0], run[1], f"{name} time", name)
         if time[0] > t[0] or time[-1] < t[-1]:
-            raise MeasureError(f"{name} from {time[0]:g} to {time[-1]:g} s does not cover the first run")
+            raise MeasureError(f"{name} from {time[0]:g} to {time[-1]:g} s does not cover "
+                               f"{t[0]:g} to {t[-1]:g} s")
         return np.interp(t, time, values)
     values = _samples(run, name)
     if values.size != t.size:
@@ -81,48 +83,69 @@ def noise_average(freq, density, f_low=26e6, f_high=74e6):
 
 # TIME DOMAIN
 
+def _band_exit(t, value, low, high):
+    outside = np.flatnonzero((value < low) | (value > high))
+    if outside.size == 0:
+        return float(t[0])
+    last = outside[-1]
+    if last == t.size - 1:
+        return None
+
+    # crossing of the band edge on the side of the last outside sample
+    edge = high if value[last] > high[last] else low
+    distance = value - edge
+    fraction = distance[last] / (distance[last] - distance[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]))
+
+
 def settle_time(t, value, target, tolerance, t_start, t_end):
     t, value = _trace(t, value, "time", "value")
     _check_span(t, t_start, t_end, "time")
     if tolerance < 0:
         raise MeasureError("tolerance must not be negative")
     t, value = _cut(t, value, t_start, t_end)
-
-    outside = np.flatnonzero(np.abs(value - target) > tolerance)
-    if outside.size == 0:
-        return float(t_start)
-    last = outside[-1]
-    if last == t.size - 1:
-        return None
-
-    # crossing of the band edge on the side of the last outside sample
-    edge = target + math.copysign(tolerance, value[last] - target)
-    fraction = (value[last] - edge) / (value[last] - value[last + 1])
-    return float(t[last] + fraction * (t[last + 1] - t[last]))
+    return _band_exit(t, value, np.full(t.size, target - tolerance), np.full(t.size, target + tolerance))
 
 
-def envelope(t, sine_run, cosine_run, reference_run):
+def envelope(t, sine_run, cosine_run, none_run):
     t = _samples(t, "time")
     if np.any(np.diff(t) < 0):
         raise MeasureError("time is not in ascending order")
     sine = _on_grid(t, sine_run, "sine run")
     cosine = _on_grid(t, cosine_run, "cosine run")
-    reference = _on_grid(t, reference_run, "reference run")
-    return np.hypot(sine - reference, cosine - reference)
+    none = _on_grid(t, none_run, "run without the tone")
+    return np.hypot(sine - none, cosine - none)
 
 
-def startup_time(t, sine_run, cosine_run, reference_run, cm_run, t_enable,
-                 settled_amplitude, settled_cm, gain_tol_db=1.0, cm_tol=20e-3, *, t_end):
-    if not settled_amplitude > 0:
-        raise MeasureError("settled amplitude must be positive")
-    amplitude = envelope(t, sine_run, cosine_run, reference_run)
-    t = np.asarray(t, dtype=float)
-    cm = _on_grid(t, cm_run, "common-mode run")
+class Burst(NamedTuple):
+    """The runs of one strip around a tone burst, each run a (time, values) pair."""
+    sine: tuple
+    cosine: tuple
+    none: tuple
+    cm: tuple  # output common mode in the sine run
+    start: float  # s, when the burst starts
 
-    low = settled_amplitude * 10 ** (-gain_tol_db / 20)
-    high = settled_amplitude * 10 ** (gain_tol_db / 20)
-    gain_settled = settle_time(t, amplitude, (low + high) / 2, (high - low) / 2, t_enable, t_end)
-    cm_settled = settle_time(t, cm, settled_cm, cm_tol, t_enable, t_end)
+
+def startup_time(woken, awake, t_enable, gain_tol_db=1.0, cm_tol=20e-3, *, t_end):
+    """Time from enable until the woken strip's envelope stays within gain_tol_db of the awake strip's,
+    compared at equal time from the burst start, and its common mode within cm_tol of the awake one."""
+    if not t_enable <= woken.start < t_end:
+        raise MeasureError(f"burst at {woken.start:g} s lies outside {t_enable:g} to {t_end:g} s")
+    if gain_tol_db < 0:
+        raise MeasureError("gain tolerance must not be negative")
+    time, _ = _trace(*woken.sine, "woken sine time", "woken sine run")
+    _check_span(time, t_enable, t_end, "woken sine time")
+
+    # envelopes from the burst start on
+    t, _ = _cut(time, time, woken.start, t_end)
+    shift = awake.start - woken.start
+    woken_envelope = envelope(t, woken.sine, woken.cosine, woken.none)
+    awake_envelope = envelope(t + shift, awake.sine, awake.cosine, awake.none)
+    gain_settled = _band_exit(t, woken_envelope, awake_envelope * 10 ** (-gain_tol_db / 20),
+                              awake_envelope * 10 ** (gain_tol_db / 20))
+
+    awake_cm = window_mean(*awake.cm, awake.start, t_end + shift)
+    cm_settled = settle_time(*woken.cm, awake_cm, cm_tol, t_enable, t_end)
     if gain_settled is None or cm_settled is None:
         return None
     return max(gain_settled, cm_settled) - t_enable

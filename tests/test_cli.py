@@ -84,42 +84,95 @@ def test_noise_not_spanning_refused(tmp_path):
 
 # START-UP
 
-def write_startup(folder, t_on, settled="amplitude = 0.05\ncm = 0.6\n"):
-    t = np.linspace(0, 80 * NS, 8001)
+MHZ = ("26", "50", "74")
+
+
+def write_burst(folder, strip, t, start, envelopes, cm):
+    """Runs of one strip, a tone burst at each frequency from start with the given envelope."""
     common = 0.6 + 0.2 * np.exp(-t / (4 * NS))
-    tone = np.where(t >= t_on, 0.05, 0.0)
-    angle = 2 * math.pi * 50e6 * (t - t_on)
-    cm = 0.6 + 0.15 * np.exp(-t / NS)
-    write_wrdata(folder / "tran_sine.dat", {"time": t, "vdiff": common + tone * np.sin(angle), "vcm": cm})
-    write_wrdata(folder / "tran_cosine.dat", {"time": t, "vdiff": common + tone * np.cos(angle)})
-    write_wrdata(folder / "tran_none.dat", {"time": t, "vdiff": common})
-    (folder / "settled.txt").write_text(settled)
+    for mhz, amplitude in zip(MHZ, envelopes):
+        angle = 2 * math.pi * int(mhz) * 1e6 * (t - start)
+        tone = np.where(t >= start, amplitude, 0.0)
+        write_wrdata(folder / f"{strip}_{mhz}_sine.dat",
+                     {"time": t, "vdiff": common + tone * np.sin(angle), "vcm": cm})
+        write_wrdata(folder / f"{strip}_{mhz}_cosine.dat",
+                     {"time": t, "vdiff": common + tone * np.cos(angle), "vcm": cm})
+    write_wrdata(folder / f"{strip}_none.dat", {"time": t, "vdiff": common, "vcm": cm})
+
+
+def write_startup(folder, taus, release=10 * NS, lead=5 * NS):
+    """Woken strip enabled at 0, its envelope at each frequency rising as 1 - exp(-t / tau) from the release."""
+    awake_time = np.linspace(0, 100 * NS, 10001)
+    write_burst(folder, "awake", awake_time, lead, [0.05] * 3, np.full(awake_time.size, 0.6))
+    t = np.linspace(0, 80 * NS, 8001)
+    growth = [1 - np.exp(-np.maximum(t - release, 0) / tau) for tau in taus]
+    write_burst(folder, "woken", t, release, [0.05 * rise for rise in growth], 0.6 + 0.15 * np.exp(-t / NS))
+    (folder / "timing.txt").write_text(f"release = {release:g}\nlead = {lead:g}\n")
 
 
 def startup_args(folder, end):
-    return ("startup", "--dir", folder, "--file-sine", "tran_sine.dat", "--file-cosine", "tran_cosine.dat",
-            "--file-none", "tran_none.dat", "--vector", "vdiff", "--cm-vector", "vcm",
-            "--settled", "settled.txt", "--enable", "0", "--end", end, "--name", "startup_ns")
+    return ("startup", "--dir", folder, "--timing", "timing.txt", "--mhz", ",".join(MHZ), "--vector", "vdiff",
+            "--cm-vector", "vcm", "--enable", "0", "--end", end, "--name", "startup")
 
 
-def test_startup(tmp_path):
-    write_startup(tmp_path, 13 * NS)
-    assert figures(run(*startup_args(tmp_path, 80e-9))) == {"startup_ns": pytest.approx(13, abs=0.02)}
+def within_1db(tau):
+    """Start-up of a 1 - exp(-t / tau) rise from a release at 10 ns."""
+    return 10 + tau / NS * math.log(1 / (1 - 10 ** (-1 / 20)))
+
+
+@pytest.mark.parametrize("taus", [(1 * NS, 3 * NS, 2 * NS), (3 * NS, 2 * NS, 1 * NS)])
+def test_startup_worst_of_three_tones(tmp_path, taus):
+    write_startup(tmp_path, taus)
+    result = run(*startup_args(tmp_path, 80e-9))
+    expected = {f"startup_{mhz}_ns": pytest.approx(within_1db(tau), abs=0.02) for mhz, tau in zip(MHZ, taus)}
+    expected["startup_ns"] = pytest.approx(within_1db(3 * NS), abs=0.02)
+    assert figures(result) == expected
+    assert result.stdout.splitlines()[-1].startswith("startup_ns = 16.6")
+
+
+def test_startup_release_from_timing_file(tmp_path):
+    write_startup(tmp_path, (1 * NS, 1 * NS, 1 * NS), release=13 * NS)
+    assert figures(run(*startup_args(tmp_path, 80e-9)))["startup_ns"] == pytest.approx(
+        within_1db(1 * NS) + 3, abs=0.02)
 
 
 def test_startup_missed_window_reads_100(tmp_path):
-    write_startup(tmp_path, 13 * NS)
-    assert figures(run(*startup_args(tmp_path, 12e-9))) == {"startup_ns": 100}
+    write_startup(tmp_path, (1 * NS, 40 * NS, 2 * NS))
+    assert figures(run(*startup_args(tmp_path, 80e-9))) == {
+        "startup_26_ns": pytest.approx(within_1db(1 * NS), abs=0.02), "startup_50_ns": 100,
+        "startup_74_ns": pytest.approx(within_1db(2 * NS), abs=0.02), "startup_ns": 100}
 
 
-def test_startup_garbled_settled_refused(tmp_path):
-    write_startup(tmp_path, 13 * NS, settled="amplitude = 0.05\n")
+@pytest.mark.parametrize("name, text", [
+    ("timing.txt", "release = 1e-08\n"),
+    ("timing.txt", "release = 1e-08\nlead = 5e-09\ncm = 0.6\n"),
+    ("woken_50_cosine.dat", "time vdiff\n0 0.6\n1e-9\n"),
+    ("awake_none.dat", "time vcm\n0 0.6\n1e-7 0.6\n"),
+])
+def test_startup_garbled_file_refused(tmp_path, name, text):
+    write_startup(tmp_path, (1 * NS, 2 * NS, 3 * NS))
+    (tmp_path / name).write_text(text)
+    assert refused(run(*startup_args(tmp_path, 80e-9)))
+
+
+@pytest.mark.parametrize("name", ["timing.txt", "woken_none.dat", "awake_74_cosine.dat", "woken_26_sine.dat"])
+def test_startup_missing_file_refused(tmp_path, name):
+    write_startup(tmp_path, (1 * NS, 2 * NS, 3 * NS))
+    (tmp_path / name).unlink()
     assert refused(run(*startup_args(tmp_path, 80e-9)))
 
 
 def test_startup_end_beyond_data_refused(tmp_path):
-    write_startup(tmp_path, 13 * NS)
+    write_startup(tmp_path, (1 * NS, 2 * NS, 3 * NS))
     assert refused(run(*startup_args(tmp_path, 90e-9)))
+
+
+@pytest.mark.parametrize("mhz", ["26,50,x", "26,26", "26,-50"])
+def test_startup_bad_tone_list_refused(tmp_path, mhz):
+    write_startup(tmp_path, (1 * NS, 2 * NS, 3 * NS))
+    args = list(startup_args(tmp_path, 80e-9))
+    args[args.index("--mhz") + 1] = mhz
+    assert refused(run(*args))
 
 
 # OFFSET AND CURRENT

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ifmeas import MeasureError, read_settled, read_wrdata
+from ifmeas import MeasureError, read_values, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -74,26 +74,26 @@ def test_absent_vector_refused(tmp_path):
         read_wrdata(path, ["time", "v(b)"])
 
 
-# SETTLED VALUES
+# NAMED VALUES
 
-def test_settled_file(tmp_path):
-    path = write(tmp_path, "cm = 0.6\n\namplitude = 1.25e-2\n", "settled.txt")
-    assert read_settled(path) == {"amplitude": 1.25e-2, "cm": 0.6}
+def test_values_file(tmp_path):
+    path = write(tmp_path, "lead = 5e-09\n\nrelease = 1E-08\n", "timing.txt")
+    assert read_values(path, ("release", "lead")) == {"release": 1e-8, "lead": 5e-9}
 
 
 @pytest.mark.parametrize("text", [
-    "amplitude = 0.1\n",
-    "cm = 0.6\n",
-    "amplitude = 0.1\ncm = 0.6\ncm = 0.7\n",
-    "amplitude = 0.1\ncm = x\n",
-    "amplitude 0.1\ncm = 0.6\n",
-    "amplitude = 0.1\ncm = 0.6\ngain = 3\n",
+    "release = 1e-08\n",
+    "lead = 5e-09\n",
+    "release = 1e-08\nlead = 5e-09\nlead = 6e-09\n",
+    "release = 1e-08\nlead = x\n",
+    "release 1e-08\nlead = 5e-09\n",
+    "release = 1e-08\nlead = 5e-09\ncm = 0.6\n",
 ])
-def test_garbled_settled_refused(tmp_path, text):
+def test_garbled_values_refused(tmp_path, text):
     with pytest.raises(MeasureError):
-        read_settled(write(tmp_path, text, "settled.txt"))
+        read_values(write(tmp_path, text, "timing.txt"), ("release", "lead"))
 
 
-def test_missing_settled_refused(tmp_path):
+def test_missing_values_refused(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
-        read_settled(tmp_path / "settled.txt")
+        read_values(tmp_path / "timing.txt", ("release", "lead"))

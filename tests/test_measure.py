@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ifmeas import (MeasureError, band_min_db, envelope, noise_average, ppm_decode, settle_time,
+from ifmeas import (Burst, MeasureError, band_min_db, envelope, noise_average, ppm_decode, settle_time,
                     startup_time, window_mean, worst)
 
 NS = 1e-9
@@ -146,100 +146,137 @@ def test_settle_bad_input_refused(args):
 # ENVELOPE AND START-UP
 
 def tone_runs(t, amplitude, phase_deg=0.0, t_on=0.0):
-    """Sine, cosine and reference runs around a common transient that the reference also carries."""
+    """Sine, cosine and no-tone runs around a common transient that the no-tone run also carries."""
     common = 0.6 + 0.2 * np.exp(-t / (4 * NS)) * np.cos(2 * math.pi * 300 * MHZ * t)
     angle = 2 * math.pi * TONE * (t - t_on) + math.radians(phase_deg)
     tone = np.where(t >= t_on, amplitude, 0.0)
     return common + tone * np.sin(angle), common + tone * np.cos(angle), common
 
 
-def cm_run(t, t_enable=0.0, tau=1 * NS):
-    return 0.6 + 0.15 * np.exp(-np.maximum(t - t_enable, 0) / tau)
+def cm_run(t, t_enable=0.0, tau=1 * NS, settled=0.6):
+    return settled + 0.15 * np.exp(-np.maximum(t - t_enable, 0) / tau)
 
 
 def test_envelope_same_grid():
     t = grid(100 * NS, 0.01 * NS)
-    sine, cosine, reference = tone_runs(t, 0.05, 30)
-    np.testing.assert_allclose(envelope(t, sine, cosine, reference), 0.05, rtol=1e-9)
+    sine, cosine, none = tone_runs(t, 0.05, 30)
+    np.testing.assert_allclose(envelope(t, sine, cosine, none), 0.05, rtol=1e-9)
 
 
 def test_envelope_other_grids_interpolated():
     t = grid(100 * NS, 0.01 * NS)
     other = np.linspace(0, 100 * NS, 7001)
-    sine, _, reference = tone_runs(t, 0.05)
-    _, cosine, _ = tone_runs(other, 0.05)
-    _, _, other_reference = tone_runs(other, 0.05)
-    result = envelope(t, sine, (other, cosine), (other, other_reference))
+    sine, _, none = tone_runs(t, 0.05)
+    _, cosine, other_none = tone_runs(other, 0.05)
+    result = envelope(t, sine, (other, cosine), (other, other_none))
     np.testing.assert_allclose(result, 0.05, rtol=2e-3)
 
 
 def test_envelope_bad_input_refused():
     t = grid(10 * NS, 0.1 * NS)
-    sine, cosine, reference = tone_runs(t, 0.05)
+    sine, cosine, none = tone_runs(t, 0.05)
     with pytest.raises(MeasureError):
-        envelope(t, sine, cosine[:-1], reference)
+        envelope(t, sine, cosine[:-1], none)
     with pytest.raises(MeasureError):
-        envelope(t, sine, (t[:50], cosine[:50]), reference)
+        envelope(t, sine, (t[:50], cosine[:50]), none)
+
+
+AWAKE_LEAD = 5 * NS
+
+
+def switch_on(t, start):
+    """Envelope of a tone switched on through a high-pass, 3.5 dB high at first and decaying in 3 ns."""
+    return np.where(t >= start, 1 + 0.5 * np.exp(-np.maximum(t - start, 0) / (3 * NS)), 0.0)
+
+
+def burst(t, start, amplitude, phase_deg=0.0, common=0.6, cm=0.6):
+    """Runs of a strip whose tone starts at start with the given envelope, an array on t."""
+    angle = 2 * math.pi * TONE * (t - start) + math.radians(phase_deg)
+    common = np.broadcast_to(common, t.shape)
+    return Burst(sine=(t, common + amplitude * np.sin(angle)), cosine=(t, common + amplitude * np.cos(angle)),
+                 none=(t, common), cm=(t, np.broadcast_to(cm, t.shape)), start=start)
+
+
+def awake_burst(phase_deg=0.0, cm=0.6, stop=100 * NS):
+    t = grid(stop, 0.013 * NS)
+    return burst(t, AWAKE_LEAD, 0.05 * switch_on(t, AWAKE_LEAD), phase_deg, cm=cm)
+
+
+WOKEN_TIME = grid(80 * NS, 0.01 * NS)
+
+
+def woken_burst(t_on, growth=1.0, phase_deg=0.0, t_enable=0.0, cm_tau=1 * NS):
+    t = WOKEN_TIME
+    common = 0.6 + 0.2 * np.exp(-t / (4 * NS)) * np.cos(2 * math.pi * 300 * MHZ * t)
+    return burst(t, t_on, 0.05 * growth * switch_on(t, t_on), phase_deg, common, cm_run(t, t_enable, cm_tau))
 
 
 @pytest.mark.parametrize("phase_deg", [0, 37, 90, 180, 271])
 def test_startup_tone_switched_on_at_13ns(phase_deg):
-    t = grid(60 * NS, 0.01 * NS)
-    sine, cosine, reference = tone_runs(t, 0.05, phase_deg, t_on=13 * NS)
-    startup = startup_time(t, sine, cosine, reference, cm_run(t), 0.0, 0.05, 0.6, t_end=60 * NS)
+    # read against a constant gain, the switch-on overshoot would give 17.2 ns
+    woken = woken_burst(13 * NS, phase_deg=phase_deg)
+    startup = startup_time(woken, awake_burst(phase_deg), 0.0, t_end=60 * NS)
     assert startup == pytest.approx(13 * NS, abs=0.02 * NS)
 
 
 def test_startup_exponential_2ns_from_10ns():
-    t = grid(60 * NS, 0.01 * NS)
-    grow = 0.05 * exponential(t, 10 * NS, 2 * NS)
-    common = 0.6 + 0.3 * np.exp(-t / (3 * NS))
-    angle = 2 * math.pi * TONE * t
-    startup = startup_time(t, common + grow * np.sin(angle), common + grow * np.cos(angle), common,
-                           cm_run(t), 0.0, 0.05, 0.6, t_end=60 * NS)
-    assert startup == pytest.approx(14.4 * NS, abs=0.1 * NS)
+    growth = 1 - np.exp(-np.maximum(WOKEN_TIME - 10 * NS, 0) / (2 * NS))
+    startup = startup_time(woken_burst(10 * NS, growth), awake_burst(), 0.0, t_end=60 * NS)
+    expected = 10 * NS + 2 * NS * math.log(1 / (1 - 10 ** (-1 / 20)))
+    assert expected == pytest.approx(14.44 * NS, abs=0.01 * NS)
+    assert startup == pytest.approx(expected, abs=0.02 * NS)
 
 
-def tone_case(t_enable=0.0, t_on=13 * NS, amplitude=0.05, cm_tau=1 * NS):
-    t = grid(80 * NS, 0.01 * NS)
-    return (t, *tone_runs(t, amplitude, t_on=t_on), cm_run(t, t_enable, cm_tau))
+def test_startup_time_before_the_tone_never_counts():
+    woken = woken_burst(30 * NS)
+    assert startup_time(woken, awake_burst(), 0.0, t_end=80 * NS) == pytest.approx(30 * NS, abs=0.02 * NS)
 
 
 def test_startup_from_enable():
-    t, sine, cosine, reference, cm = tone_case(t_enable=5 * NS, t_on=18 * NS)
-    startup = startup_time(t, sine, cosine, reference, cm, 5 * NS, 0.05, 0.6, t_end=80 * NS)
+    woken = woken_burst(18 * NS, t_enable=5 * NS)
+    startup = startup_time(woken, awake_burst(), 5 * NS, t_end=80 * NS)
     assert startup == pytest.approx(13 * NS, abs=0.02 * NS)
 
 
 def test_startup_common_mode_later_than_gain():
-    t, sine, cosine, reference, cm = tone_case(cm_tau=8 * NS)
-    startup = startup_time(t, sine, cosine, reference, cm, 0.0, 0.05, 0.6, t_end=80 * NS)
+    woken = woken_burst(13 * NS, cm_tau=8 * NS)
+    startup = startup_time(woken, awake_burst(), 0.0, t_end=80 * NS)
     assert startup == pytest.approx(8 * NS * math.log(0.15 / 0.02), abs=0.02 * NS)
+
+
+def test_startup_common_mode_against_the_awake_strip():
+    # the woken common mode falls to 0.6 V, so against 0.615 V it is within 20 mV from 35 mV of excess on
+    woken = woken_burst(13 * NS, cm_tau=10 * NS)
+    startup = startup_time(woken, awake_burst(cm=0.615), 0.0, t_end=80 * NS)
+    assert startup == pytest.approx(10 * NS * math.log(0.15 / 0.035), abs=0.02 * NS)
+    assert startup_time(woken, awake_burst(cm=0.63), 0.0, t_end=80 * NS) is None
 
 
 def test_startup_gain_tolerance_is_amplitude_db():
     # 1.1 is within 1 dB (0.83 dB), 1.2 is not (1.58 dB, only 0.79 dB if read as power)
-    t, sine, cosine, reference, cm = tone_case(amplitude=0.055)
-    assert startup_time(t, sine, cosine, reference, cm, 0.0, 0.05, 0.6, t_end=80 * NS) is not None
-    t, sine, cosine, reference, cm = tone_case(amplitude=0.06)
-    assert startup_time(t, sine, cosine, reference, cm, 0.0, 0.05, 0.6, t_end=80 * NS) is None
+    assert startup_time(woken_burst(13 * NS, growth=1.1), awake_burst(), 0.0, t_end=80 * NS) is not None
+    assert startup_time(woken_burst(13 * NS, growth=1.2), awake_burst(), 0.0, t_end=80 * NS) is None
+    assert startup_time(woken_burst(13 * NS, growth=0.8), awake_burst(), 0.0, t_end=80 * NS) is None
 
 
-def test_startup_missed_window():
-    t, sine, cosine, reference, cm = tone_case()
-    assert startup_time(t, sine, cosine, reference, cm, 0.0, 0.05, 0.6, t_end=12 * NS) is None
-    assert startup_time(t, sine, cosine, reference, cm, 0.0, 0.1, 0.6, t_end=80 * NS) is None
-    assert startup_time(t, sine, cosine, reference, cm, 0.0, 0.05, 0.65, t_end=80 * NS) is None
+def test_startup_settling_late_in_the_window_missed():
+    late = woken_burst(13 * NS, growth=np.where(WOKEN_TIME < 70 * NS, 1.0, 1.3))
+    assert startup_time(late, awake_burst(), 0.0, t_end=80 * NS) is None
+    assert startup_time(late, awake_burst(), 0.0, t_end=69 * NS) == pytest.approx(13 * NS, abs=0.02 * NS)
 
 
 def test_startup_bad_input_refused():
-    t, sine, cosine, reference, cm = tone_case()
+    woken = woken_burst(13 * NS)
     with pytest.raises(MeasureError):
-        startup_time(t, sine, cosine, reference, cm, 0.0, 0.05, 0.6, t_end=100 * NS)
+        startup_time(woken, awake_burst(), 0.0, t_end=100 * NS)
     with pytest.raises(MeasureError):
-        startup_time(t, sine, cosine, reference, cm[:-1], 0.0, 0.05, 0.6, t_end=80 * NS)
+        startup_time(woken, awake_burst(), 0.0, t_end=12 * NS)
     with pytest.raises(MeasureError):
-        startup_time(t, sine, cosine, reference, cm, 0.0, 0.0, 0.6, t_end=80 * NS)
+        startup_time(woken, awake_burst(), 14 * NS, t_end=60 * NS)
+    with pytest.raises(MeasureError):
+        startup_time(woken, awake_burst(stop=40 * NS), 0.0, t_end=60 * NS)
+    with pytest.raises(MeasureError):
+        startup_time(woken._replace(cm=(woken.cm[0], woken.cm[1][:-1])), awake_burst(), 0.0, t_end=60 * NS)
 
 
 # WINDOW MEAN
