@@ -1,0 +1,322 @@
+import os
+import sys
+
+KLAYOUT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
+sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+
+# DEVICE SIZES
+# Width, length and fingers in um, the same as design/stage1.spice. Each main inverter is drawn
+# as one single-finger unit per finger, so that the two sides can be interleaved.
+SIZES = {
+    "head": (55.0, 0.13, 14),
+    "main_n": (15.0, 0.3, 6),
+    "main_p": (30.0, 0.3, 6),
+    "self_n": (4.0, 0.3, 1),
+    "self_p": (8.0, 0.3, 1),
+    "cross_n": (1.35, 0.3, 1),
+    "cross_p": (2.7, 0.3, 1),
+    "fb_n": (0.5, 0.3, 1),
+    "fb_p": (0.5, 0.3, 1),
+    "pre_n": (7.5, 0.3, 1),
+    "pre_p": (15.0, 0.3, 1),
+}
+RF_LENGTH = 576.9   # rppd of each side, split into equal segments
+RF_WIDTH = 0.5
+RF_SEGMENTS = 20    # even, so that both ends of the chain lie at its foot
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+NWELL = (31, 0)
+PSD = (14, 0)
+PIN = {METAL2: (10, 2), METAL3: (30, 2)}
+TEXT = {METAL2: (10, 25), METAL3: (30, 25)}
+
+# PITCHES
+COLUMN_GAP = 0.42
+TRACK_WIDTH = 0.4
+TRACK_SPACE = 0.4
+WIRE = 0.26         # Metal1 stubs and stripe extensions
+VIA = 0.19
+RISER_PITCH = 1.0
+SEGMENT_PITCH = 1.4
+
+# CHANNELS
+# Horizontal Metal2 tracks, listed upwards from the foot of each channel. Metal1 runs vertically
+# from the devices to the tracks and Metal3 risers join the channels at both sides.
+LOWER_TRACKS = [("vss", 0.6), ("rf", 0.4), ("inn", 0.4), ("inp", 0.4), ("outn", 0.4), ("outp", 0.4)]
+GATE_TRACKS = ["vss", "en", "pre", "inp", "inn", "outp", "outn", "pre_b", "en_b", "vdd"]
+UPPER_TRACKS = [("outp", 0.4), ("outn", 0.4), ("inp", 0.4), ("inn", 0.4), ("rf", 0.4), ("vddi", 0.6), ("vdd", 0.6), ("en_b", 0.4)]
+RISERS = {-1: ["vss", "vdd", "vddi", "en_b", "inp", "outp", "rfp"], 1: ["vss", "vdd", "vddi", "en_b", "inn", "outn", "rfn"]}
+
+
+def dbu(value):
+    return int(round(value * 200)) * 5
+
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("stage1")
+layers = {}
+
+
+def shape(layer, x1, y1, x2, y2):
+    if layer not in layers:
+        layers[layer] = layout.layer(*layer)
+    top.shapes(layers[layer]).insert(db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
+
+
+def square(layer, x, y, size):
+    shape(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def place(name, params, x, y):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(dbu(x), dbu(y)))))
+
+
+def label(layer, net, x, y):
+    shape(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    if TEXT[layer] not in layers:
+        layers[TEXT[layer]] = layout.layer(*TEXT[layer])
+    top.shapes(layers[TEXT[layer]]).insert(db.Text(net, db.Trans(db.Point(dbu(x), dbu(y)))))
+
+
+class Channel:
+    def __init__(self, foot, tracks):
+        self.tracks = {}
+        y = foot
+        for net, width in tracks:
+            self.tracks[net] = (y + width / 2, width / 2)
+            y += width + TRACK_SPACE
+        self.top = y - TRACK_SPACE
+
+    def reach(self, net, direction):
+        # far edge of a track, seen from a stub arriving in that direction
+        centre, half = self.tracks[net]
+        return centre + direction * half
+
+    def draw(self, net, x1, x2):
+        centre, half = self.tracks[net]
+        shape(METAL2, x1, centre - half, x2, centre + half)
+
+
+def stub(x, y_from, channel, net, direction):
+    y_to = channel.reach(net, direction)
+    shape(METAL1, x - WIRE / 2, y_from, x + WIRE / 2, y_to)
+    square(VIA1, x, channel.tracks[net][0], VIA)
+
+
+def transistor(model, w, l, ng, x, gate_edge, gate_up):
+    """Place a MOS whose activ starts at x and meets gate_edge on its gate side, and draw the
+    contacted gate bar there. Returns the stripe centres, the device centre and the far edge."""
+    cell = layout.create_cell(model[-4:], "SG13_dev", {"model": model, "w": f"{w}u", "l": f"{l}u", "ng": ng})
+    height = cell.bbox_per_layer(layout.layer(*ACTIV)).height() * layout.dbu
+    y = gate_edge - height if gate_up else gate_edge
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(dbu(x), dbu(y)))))
+    finger_pitch = l + 0.38
+    stripes = [x + 0.15 + i * finger_pitch for i in range(ng + 1)]
+    fingers = [x + 0.34 + i * finger_pitch for i in range(ng)]
+    sign = 1 if gate_up else -1
+    for finger in fingers:
+        shape(GATPOLY, finger, gate_edge, finger + l, gate_edge + sign * 0.48)
+        shape(CONT, finger + l / 2 - 0.08, gate_edge + sign * 0.25, finger + l / 2 + 0.08, gate_edge + sign * 0.41)
+    shape(GATPOLY, fingers[0] - 0.1, gate_edge + sign * 0.18, fingers[-1] + l + 0.1, gate_edge + sign * 0.48)
+    shape(METAL1, fingers[0] + l / 2 - WIRE / 2, gate_edge + sign * 0.20,
+          fingers[-1] + l / 2 + WIRE / 2, gate_edge + sign * 0.46)
+    return stripes, (stripes[0] + stripes[-1]) / 2, gate_edge - sign * height
+
+
+# COLUMNS
+# Each column holds an NMOS under a PMOS. The p-side devices stand left of the axis and their
+# n-side twins mirror them on the right. Nets are (gate, left stripe, right stripe).
+def half(side):
+    p, n = ("p", "n") if side < 0 else ("n", "p")
+    own = {"out": "out" + p, "other": "out" + n, "in": "in" + p, "rf": "rf" + p}
+    return [
+        ("pre", ("pre", own["in"], own["out"]), ("pre_b", own["in"], own["out"])),
+        ("fb", ("en", own["in"], own["rf"]), ("en_b", own["in"], own["rf"])),
+        ("cross", (own["out"], "vss", own["other"]), (own["out"], "vddi", own["other"])),
+        ("self", (own["out"], "vss", own["out"]), (own["out"], "vddi", own["out"])),
+    ]
+
+
+def mirrored(nets):
+    gate, left, right = nets
+    return gate, right, left
+
+
+dummy = (("vss", "vss", "vss"), ("vdd", "vdd", "vdd"))
+units = SIZES["main_n"][2]
+pattern = (("p", "n", "n", "p") * units)[:2 * units]
+columns = [(kind, n, p) for kind, n, p in half(-1)]
+columns.append(("dummy",) + dummy)
+for index, side in enumerate(pattern):
+    left = index < units
+    n = ("in" + side, "vss", "out" + side)
+    p = ("in" + side, "vddi", "out" + side)
+    columns.append(("main", n if left else mirrored(n), p if left else mirrored(p)))
+columns.append(("dummy",) + dummy)
+columns += [(kind, mirrored(n), mirrored(p)) for kind, n, p in reversed(half(1))]
+
+
+def size(kind, polarity):
+    if kind == "dummy":
+        kind = "main"
+    w, l, ng = SIZES[f"{kind}_{polarity}"]
+    return (w / ng, l, 1) if kind == "main" else (w, l, ng)
+
+
+def footprint(kind):
+    return max(size(kind, pol)[2] * (size(kind, pol)[1] + 0.38) + 0.3 for pol in "np")
+
+
+column_x = []
+x = 0.0
+for kind, _, _ in columns:
+    column_x.append(x)
+    x += footprint(kind) + COLUMN_GAP
+column_x = [x - (column_x[-1] + footprint(columns[-1][0])) / 2 for x in column_x]
+x_first = column_x[0]
+x_last = column_x[-1] + footprint(columns[-1][0])
+tall_n = max(size(kind, "n")[0] for kind, _, _ in columns)
+tall_p = max(size(kind, "p")[0] for kind, _, _ in columns)
+
+# VERTICAL PLAN
+tie_height = 1.0
+lower = Channel(tie_height / 2 - 0.3, LOWER_TRACKS)
+n_top = lower.top + 0.8 + tall_n
+gate = Channel(n_top + 0.8, [(net, TRACK_WIDTH) for net in GATE_TRACKS])
+p_foot = gate.top + 0.8
+upper = Channel(p_foot + tall_p + 0.8, UPPER_TRACKS)
+head_w, head_l, head_ng = SIZES["head"]
+head_foot = upper.tracks["en_b"][0] + 0.33
+head_top = round((head_foot + head_w / head_ng) * 200) / 200
+head_drain = Channel(head_top + 0.6, [("vddi", 0.6)])
+well_tie = head_drain.top + 0.4
+supply = Channel(well_tie + 0.2, [("vdd", 0.6)])
+
+# SIDE PLAN
+x_side_tie = x_first - 0.4 - 1.0
+x_risers = x_side_tie - 1.0
+x_resistor = x_risers - RISER_PITCH * (len(RISERS[-1]) - 1) - 1.6
+x_outer = x_resistor - SEGMENT_PITCH * (RF_SEGMENTS - 1) - 1.0
+
+
+def riser_x(side, index):
+    return side * (-x_risers + RISER_PITCH * index)
+
+
+# DEVICE ROWS
+for x, (kind, n_nets, p_nets) in zip(column_x, columns):
+    for polarity, nets in (("n", n_nets), ("p", p_nets)):
+        w, l, ng = size(kind, polarity)
+        model = f"sg13_lv_{polarity}mos"
+        gate_up = polarity == "n"
+        gate_edge = n_top if gate_up else p_foot
+        stripes, centre, far_edge = transistor(model, w, l, ng, x, gate_edge, gate_up)
+        gate_net, *stripe_nets = nets
+        stripe_nets = [stripe_nets[i % 2] for i in range(ng + 1)]
+        direction = 1 if gate_up else -1
+        stub(centre, gate_edge + direction * 0.2, gate, gate_net, direction)
+        channel = lower if gate_up else upper
+        for stripe, net in zip(stripes, stripe_nets):
+            track = "rf" if net.startswith("rf") else net
+            stub(stripe, far_edge + direction * 0.2, channel, track, -direction)
+
+# The PMOS columns stand closer than the pSD space, so one implant covers the whole row.
+shape(PSD, x_first - 0.18, p_foot - 0.3, x_last + 0.18, p_foot + tall_p + 0.3)
+
+# HEADER
+# The gate bar lies on the en_b track. Source stripes rise to the well tie and drain stripes to
+# their own vddi track, since they would otherwise meet the PMOS stripes on the upper vddi track.
+head_x = -(head_ng * (head_l + 0.38) + 0.3) / 2
+stripes, centre, far_edge = transistor("sg13_lv_pmos", head_w, head_l, head_ng, head_x, head_foot, False)
+for i, stripe in enumerate(stripes):
+    stub(stripe, far_edge - 0.2, supply if i % 2 == 0 else head_drain, "vdd" if i % 2 == 0 else "vddi", 1)
+for stripe in stripes[1:-1]:
+    square(VIA1, stripe, upper.tracks["en_b"][0], VIA)
+
+# SUBSTRATE AND WELL TIES
+place("ptap1", {"w": f"{2 * -x_outer + 1.0:.3f}u", "l": f"{tie_height}u"}, x_outer - 0.5, 0)
+for side in (-1, 1):
+    for i in range(int((x_risers - x_outer) / 0.7)):
+        square(VIA1, side * (x_outer + 0.5 + 0.7 * i), lower.tracks["vss"][0], VIA)
+well_width = x_last - x_first + 2 * 1.4
+place("ntap1", {"w": f"{well_width:.3f}u", "l": "1.0u"}, x_side_tie, well_tie)
+for x in [x_side_tie + 0.5 + 0.7 * i for i in range(int((well_width - 1.0) / 0.7) + 1)]:
+    if abs(x) > -head_x + 0.4:
+        square(VIA1, x, supply.tracks["vdd"][0], VIA)
+for x in (x_side_tie, x_last + 0.4):
+    place("ntap1", {"w": "1.0u", "l": f"{tall_p}u"}, x, p_foot)
+    stub(x + 0.5, p_foot + tall_p - 0.2, upper, "vdd", 1)
+shape(NWELL, x_side_tie - 0.6, p_foot - 0.6, x_last + 1.4 + 0.6, well_tie + 1.6)
+
+# FEEDBACK RESISTORS
+# Segments joined in a meander by Metal1 at their heads, so the chain starts and ends at the foot.
+segment = round(RF_LENGTH / RF_SEGMENTS, 3)
+r_foot = lower.top + 1.0
+for side in (-1, 1):
+    heads = []
+    for j in range(RF_SEGMENTS):
+        x = side * (-x_resistor + SEGMENT_PITCH * j) - (RF_WIDTH if side < 0 else 0)
+        place("rppd", {"w": f"{RF_WIDTH}u", "l": f"{segment}u", "b": 0}, x, r_foot)
+        heads.append(x)
+    for j in range(RF_SEGMENTS - 1):
+        y = r_foot + segment + 0.13 if j % 2 == 0 else r_foot - 0.43
+        shape(METAL1, min(heads[j], heads[j + 1]) + 0.02, y, max(heads[j], heads[j + 1]) + RF_WIDTH - 0.02, y + 0.3)
+    net = "p" if side < 0 else "n"
+    stub(heads[0] + RF_WIDTH / 2, r_foot - 0.3, lower, "out" + net, -1)
+    stub(heads[-1] + RF_WIDTH / 2, r_foot - 0.3, lower, "rf", -1)
+
+# TRACKS
+# Each track runs only as far as its last stub or riser, to keep the outputs and inputs light.
+x_track = riser_x(-1, len(RISERS[-1]) - 1) - 0.4
+x_switch = column_x[2]
+for side in (-1, 1):
+    own, other = ("outp", "outn") if side < 0 else ("outn", "outp")
+    lower.draw("rf", side * -x_outer, side * -x_switch)
+    lower.draw(own, side * (-x_resistor + 0.6), 0)
+    lower.draw(other, side * -x_track, 0)
+    upper.draw("rf", side * -x_track, side * -x_switch)
+for net in ("vss", "inp", "inn"):
+    lower.draw(net, x_outer if net == "vss" else x_track, -x_outer if net == "vss" else -x_track)
+for net in gate.tracks:
+    gate.draw(net, x_track, -x_track)
+for net in upper.tracks:
+    if net != "rf":
+        upper.draw(net, x_track, -x_track)
+head_drain.draw("vddi", x_track, -x_track)
+supply.draw("vdd", x_track, -x_track)
+
+# RISERS
+for side, nets in RISERS.items():
+    for index, net in enumerate(nets):
+        x = riser_x(side, index)
+        stops = []
+        for channel in (lower, gate, upper, head_drain, supply):
+            track = "rf" if net.startswith("rf") else net
+            if track in channel.tracks:
+                stops.append(channel.tracks[track][0])
+                square(VIA2, x, channel.tracks[track][0], VIA)
+        shape(METAL3, x - 0.2, min(stops) - 0.2, x + 0.2, max(stops) + 0.2)
+
+# PORTS
+for side, nets in ((-1, ("vss", "vdd", "en_b", "inp", "outp")), (1, ("inn", "outn"))):
+    for net in nets:
+        label(METAL3, net, riser_x(side, RISERS[side].index(net)), gate.tracks[net][0])
+for net in ("en", "pre", "pre_b"):
+    label(METAL2, net, x_track + 0.3, gate.tracks[net][0])
+
+out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/stage1.gds"
+os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+layout.write(out)
