@@ -52,10 +52,13 @@ SEGMENT_PITCH = 1.4
 
 # CHANNELS
 # Horizontal Metal2 tracks, listed upwards from the foot of each channel. Metal1 runs vertically
-# from the devices to the tracks and Metal3 risers join the channels at both sides.
-LOWER_TRACKS = [("vss", 0.6), ("rf", 0.4), ("inn", 0.4), ("inp", 0.4), ("outn", 0.4), ("outp", 0.4)]
-GATE_TRACKS = ["vss", "en", "pre", "inp", "inn", "outp", "outn", "pre_b", "en_b", "vdd"]
-UPPER_TRACKS = [("outp", 0.4), ("outn", 0.4), ("inp", 0.4), ("inn", 0.4), ("rf", 0.4), ("vddi", 0.6), ("vdd", 0.6), ("en_b", 0.4)]
+# from the devices to the tracks and Metal3 risers join the channels at both sides. Each input
+# track has its own output on one side and the other input on the other, and the control and
+# feedback tracks lie next to supplies only. Otherwise a control edge couples into one input
+# alone, and a few femtofarads there give millivolts of differential step at the input.
+LOWER_TRACKS = [("vss", 0.6), ("rf", 0.4), ("vss", 0.4), ("outp", 0.4), ("inp", 0.4), ("inn", 0.4), ("outn", 0.4)]
+GATE_TRACKS = ["en", "pre", "vss", "inp", "outp", "outn", "inn", "vdd", "pre_b", "en_b"]
+UPPER_TRACKS = [("outp", 0.4), ("inp", 0.4), ("inn", 0.4), ("outn", 0.4), ("vdd", 0.6), ("rf", 0.4), ("vddi", 0.6), ("en_b", 0.4)]
 RISERS = {-1: ["vss", "vdd", "vddi", "en_b", "inp", "outp", "rfp"], 1: ["vss", "vdd", "vddi", "en_b", "inn", "outn", "rfn"]}
 
 
@@ -94,9 +97,11 @@ def label(layer, net, x, y):
 class Channel:
     def __init__(self, foot, tracks):
         self.tracks = {}
+        self.rows = []
         y = foot
         for net, width in tracks:
-            self.tracks[net] = (y + width / 2, width / 2)
+            self.tracks.setdefault(net, (y + width / 2, width / 2))
+            self.rows.append((net, y + width / 2, width / 2))
             y += width + TRACK_SPACE
         self.top = y - TRACK_SPACE
 
@@ -106,8 +111,9 @@ class Channel:
         return centre + direction * half
 
     def draw(self, net, x1, x2):
-        centre, half = self.tracks[net]
-        shape(METAL2, x1, centre - half, x2, centre + half)
+        for name, centre, half in self.rows:
+            if name == net:
+                shape(METAL2, x1, centre - half, x2, centre + half)
 
 
 def stub(x, y_from, channel, net, direction):
@@ -305,9 +311,10 @@ for side, nets in RISERS.items():
         stops = []
         for channel in (lower, gate, upper, head_drain, supply):
             track = "rf" if net.startswith("rf") else net
-            if track in channel.tracks:
-                stops.append(channel.tracks[track][0])
-                square(VIA2, x, channel.tracks[track][0], VIA)
+            for name, centre, _ in channel.rows:
+                if name == track:
+                    stops.append(centre)
+                    square(VIA2, x, centre, VIA)
         shape(METAL3, x - 0.2, min(stops) - 0.2, x + 0.2, max(stops) + 0.2)
 
 # PORTS
