@@ -1,14 +1,27 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ifchain.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT ?= klayout
 
 include syn/Makefile.inc
 
-.PHONY: all build sim test pytest signoff pending ppm-worst-offset crossed-corners clean
+.PHONY: all build layout sim test pytest signoff pending ppm-worst-offset crossed-corners clean
 
 all: build
 
-build: build/syn/sequencer.v build/syn/sequencer.spice build/syn/sequencer.vvp
+build: build/syn/sequencer.v build/syn/sequencer.spice build/syn/sequencer.vvp build/layout/stage1.gds
+
+# LAYOUT
+# doc/stage1_layout.png is generated here from the drawn GDS and committed.
+layout: build/layout/stage1.gds doc/stage1_layout.png
+
+build/layout/stage1.gds: layout/stage1.py
+	mkdir -p build/layout
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/stage1.py $@
+
+doc/stage1_layout.png: build/layout/stage1.gds layout/snapshot.py
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd width=600 -rd height=380
 
 sim: build
 	$(SIGNOFF) sim $(CONFIG) ppm --corner tt
@@ -16,8 +29,10 @@ sim: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/, each whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 pending:
 	@echo "PENDING (signoff/pending)"
