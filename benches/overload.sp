@@ -1,0 +1,45 @@
+ifchain overload: a saturating pulse, then a 1 mV symbol whose empty slot comes first
+
+* Slots are enabled at 0.1 us + k us. Slot 3 carries the saturating pulse, slot 4 is the
+* symbol's empty slot and slot 5 its 1 mV pulse. Both pulses are at 74 MHz, where a saturated
+* slot leaves the largest offset on the coupling capacitors at slow_cold and a 1 mV pulse rises least.
+.param sat_amp=50m sat_freq=74e6 sat_phase=0 pulse_amp=1m pulse_freq=74e6
+
+.include $ROOT/benches/slot_controls.inc
+
+* MIXER SOURCE
+* The mixer wakes with the strip and its common mode steps by 20 mV at enable.
+Vwake wake 0 dc 1 pulse(0 1 100n 100p 100p 99.9n 1u)
+Vsat sat_gate 0 pwl(0 0 2120n 0 2120.1n 1 2200n 1 2200.1n 0)
+Vpulse pulse_gate 0 pwl(0 0 4120n 0 4120.1n 1 4200n 1 4200.1n 0)
+Bsp sp 0 v = {vdd/2} + 0.02*v(wake) + 0.5*({sat_amp}*v(sat_gate)*sin(2*pi*{sat_freq}*(time - 2120n) + {sat_phase}*pi/180) + {pulse_amp}*v(pulse_gate)*sin(2*pi*{pulse_freq}*(time - 4120n)))
+Bsn sn 0 v = {vdd/2} + 0.02*v(wake) - 0.5*({sat_amp}*v(sat_gate)*sin(2*pi*{sat_freq}*(time - 2120n) + {sat_phase}*pi/180) + {pulse_amp}*v(pulse_gate)*sin(2*pi*{pulse_freq}*(time - 4120n)))
+Rsp sp inp 500
+Rsn sn inn 500
+
+* DEVICE UNDER TEST
+.include $ROOT/design/ifchain.spice
+Xdut inp inn iref en pre rel det det_ref vdd 0 ifchain
+
+* DEMODULATOR LOAD
+Cdet det 0 0.3p
+Rdet det 0 250meg
+Cdet_ref det_ref 0 0.3p
+Rdet_ref det_ref 0 250meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(det) v(det_ref)
+tran 50p 5.1u 0 500p
+let vdet = v(det) - v(det_ref)
+wrdata tran.dat vdet
+
+* SATURATED SLOT
+meas tran held_lead find vdet at=2.09u
+meas tran held_saturated find vdet at=3.09u
+let saturated = 1000*(held_saturated - held_lead)
+echo "saturated_mv = $&saturated"
+.endc
+.end
