@@ -1,16 +1,21 @@
-.subckt rectifier inp inn tail tail_ref rel rel_b det det_ref vdd vss
+.subckt rectifier inp inn tail tail_ref rel rel_b pre det det_ref vdd vss
 
 * DETECTOR PAIR
 XMp vdd inp tail vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68e-06 ps=1.736e-05 $ weak inversion at 8 uA, about 20 fF on each gate
 XMn vdd inn tail vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68e-06 ps=1.736e-05 $ matches XMp
 
-* COMMON-MODE DIVIDER
-XRcmp inp cm vss rppd w=0.5u l=384u b=0 $ 200 kohm, light load on the fifth stage
-XRcmn inn cm vss rppd w=0.5u l=384u b=0 $ 200 kohm, matches Rcmp
+* REPLICA LOW-PASS
+* Each replica gate follows its own input below the band. A slow differential offset then lifts
+* tail_ref as much as tail, which cancels the offset that a saturated slot leaves on the coupling
+* capacitors at slow_cold.
+XRcmp inp cmp vss rppd w=0.5u l=384u b=0 $ 200 kohm, light load on the fifth stage
+XRcmn inn cmn vss rppd w=0.5u l=384u b=0 $ 200 kohm, matches Rcmp
+XClp cmp vss cap_cmim w=8.2u l=8.2u $ 0.1 pF, with the gate a corner near 6.5 MHz keeps the 26 MHz band edge off the replica
+XCln cmn vss cap_cmim w=8.2u l=8.2u $ matches XClp
 
 * REPLICA PAIR
-XMrp vdd cm tail_ref vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68e-06 ps=1.736e-05 $ copy of XMp
-XMrn vdd cm tail_ref vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68e-06 ps=1.736e-05 $ copy of XMn
+XMrp vdd cmp tail_ref vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68e-06 ps=1.736e-05 $ copy of XMp
+XMrn vdd cmn tail_ref vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68e-06 ps=1.736e-05 $ copy of XMn
 
 * MAIN FILTER
 * The switches sit at the filter input, so rel low isolates both capacitors from the tail
@@ -29,10 +34,18 @@ XC1r mid_ref vss cap_cmim w=31.6u l=31.6u $ copy of XC1
 XR2r mid_ref det_ref vss rppd w=0.5u l=57.5u b=0 $ copy of XR2
 XC2r det_ref vss cap_cmim w=14.8u l=14.8u $ copy of XC2
 
+* FILTER RESET
+* While pre is high each filter node is shorted to its replica, so every slot starts from one level
+* and a saturated slot leaves nothing in the next. Minimum length gives the highest threshold, and
+* the switches stay above 80 Mohm across the held det - det_ref at fast_hot.
+XSmid mid pre mid_ref vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ 1.2 to 1.8 kohm at slow_cold, about 1.5 ns against C1 and C1r
+XSdet det pre det_ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ 2.6 to 4 kohm at slow_cold, about 1.3 ns against C2 and the demodulator load
+
 * WIRE LOAD
 Cw_tail tail vss 5f $ estimated wire load
 Cw_tail_ref tail_ref vss 5f $ estimated wire load
-Cw_cm cm vss 3f $ estimated wire load
+Cw_cmp cmp vss 3f $ estimated wire load
+Cw_cmn cmn vss 3f $ estimated wire load
 Cw_sw sw vss 2f $ estimated wire load
 Cw_sw_ref sw_ref vss 2f $ estimated wire load
 
