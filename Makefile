@@ -32,7 +32,7 @@ pytest:
 # Every configuration in signoff/, each whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
-	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "PENDING (signoff/pending)"

@@ -1,8 +1,9 @@
-ifchain overload: a saturating pulse, then a 1 mV symbol whose empty slot comes first
+ifchain overload: a saturating pulse before each of two 1 mV symbols, empty slot first and pulse slot first
 
-* Slots are enabled at 0.1 us + k us. Slot 3 carries the saturating pulse, slot 4 is the
-* symbol's empty slot and slot 5 its 1 mV pulse. Both pulses are at 74 MHz, where a saturated
-* slot leaves the largest offset on the coupling capacitors at slow_cold and a 1 mV pulse rises least.
+* Slots are enabled at 0.1 us + k us. Slots 3 and 6 carry the saturating pulse. The first symbol
+* has its empty slot in slot 4 and its 1 mV pulse in slot 5, the second its pulse in slot 7 and its
+* empty slot in slot 8. Both pulses are at 74 MHz, where a saturated slot leaves the largest offset
+* on the coupling capacitors at slow_cold and a 1 mV pulse rises least.
 .param sat_amp=50m sat_freq=74e6 sat_phase=0 pulse_amp=1m pulse_freq=74e6
 
 .include $ROOT/benches/slot_controls.inc
@@ -10,8 +11,8 @@ ifchain overload: a saturating pulse, then a 1 mV symbol whose empty slot comes 
 * MIXER SOURCE
 * The mixer wakes with the strip and its common mode steps by 20 mV at enable.
 Vwake wake 0 dc 1 pulse(0 1 100n 100p 100p 99.9n 1u)
-Vsat sat_gate 0 pwl(0 0 2120n 0 2120.1n 1 2200n 1 2200.1n 0)
-Vpulse pulse_gate 0 pwl(0 0 4120n 0 4120.1n 1 4200n 1 4200.1n 0)
+Vsat sat_gate 0 pwl(0 0 2120n 0 2120.1n 1 2200n 1 2200.1n 0 5120n 0 5120.1n 1 5200n 1 5200.1n 0)
+Vpulse pulse_gate 0 pwl(0 0 4120n 0 4120.1n 1 4200n 1 4200.1n 0 6120n 0 6120.1n 1 6200n 1 6200.1n 0)
 Bsp sp 0 v = {vdd/2} + 0.02*v(wake) + 0.5*({sat_amp}*v(sat_gate)*sin(2*pi*{sat_freq}*(time - 2120n) + {sat_phase}*pi/180) + {pulse_amp}*v(pulse_gate)*sin(2*pi*{pulse_freq}*(time - 4120n)))
 Bsn sn 0 v = {vdd/2} + 0.02*v(wake) - 0.5*({sat_amp}*v(sat_gate)*sin(2*pi*{sat_freq}*(time - 2120n) + {sat_phase}*pi/180) + {pulse_amp}*v(pulse_gate)*sin(2*pi*{pulse_freq}*(time - 4120n)))
 Rsp sp inp 500
@@ -32,7 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(det) v(det_ref)
-tran 50p 5.1u 0 500p
+tran 50p 8.1u 0 500p
 let vdet = v(det) - v(det_ref)
 wrdata tran.dat vdet
 

@@ -20,12 +20,14 @@ XMcross_nn outp outn vss vss sg13_lv_nmos w=1.35u l=0.3u ng=1 ad=0.459p as=0.459
 XMcross_pn outp outn vddi vdd sg13_lv_pmos w=2.7u l=0.3u ng=1 ad=0.918p as=0.918p pd=6.08u ps=6.08u $ same ratio as the main inverter
 
 * BIAS FEEDBACK
-XRfp outp rfp vss rppd w=0.5u l=576.9u b=0 $ 300 kohm with Cin puts the input corner near 1 MHz, so a tone switched on settles fast
-XMfb_np rfp en inp vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ opens in sleep to keep the coupling charge
-XMfb_pp rfp en_b inp vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ conducts near mid-rail at slow_cold
-XRfn outn rfn vss rppd w=0.5u l=576.9u b=0 $ matches the other side
-XMfb_nn rfn en inn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
-XMfb_pn rfn en_b inn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
+* The switch sits at the output end of Rf. In sleep the whole resistor then stays at the input
+* voltage, and its wiring capacitance draws no charge from the coupling node at wake.
+XRfp inp rfp vss rppd w=0.5u l=576.9u b=0 $ 300 kohm with Cin puts the input corner near 1 MHz, so a tone switched on settles fast
+XMfb_np rfp en outp vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ opens in sleep to keep the coupling charge
+XMfb_pp rfp en_b outp vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ conducts near mid-rail at slow_cold
+XRfn inn rfn vss rppd w=0.5u l=576.9u b=0 $ matches the other side
+XMfb_nn rfn en outn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
+XMfb_pn rfn en_b outn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
 
 * PRECHARGE
 XMpre_np outp pre inp vss sg13_lv_nmos w=7.5u l=0.3u ng=1 ad=2.55p as=2.55p pd=15.7u ps=15.7u $ about 1.2 kohm at mid-rail at slow_cold, settles Cin within the precharge

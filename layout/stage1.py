@@ -150,7 +150,7 @@ def half(side):
     own = {"out": "out" + p, "other": "out" + n, "in": "in" + p, "rf": "rf" + p}
     return [
         ("pre", ("pre", own["in"], own["out"]), ("pre_b", own["in"], own["out"])),
-        ("fb", ("en", own["in"], own["rf"]), ("en_b", own["in"], own["rf"])),
+        ("fb", ("en", own["out"], own["rf"]), ("en_b", own["out"], own["rf"])),
         ("cross", (own["out"], "vss", own["other"]), (own["out"], "vddi", own["other"])),
         ("self", (own["out"], "vss", own["out"]), (own["out"], "vddi", own["out"])),
     ]
@@ -281,7 +281,7 @@ for side in (-1, 1):
         y = r_foot + segment + 0.13 if j % 2 == 0 else r_foot - 0.43
         shape(METAL1, min(heads[j], heads[j + 1]) + 0.02, y, max(heads[j], heads[j + 1]) + RF_WIDTH - 0.02, y + 0.3)
     net = "p" if side < 0 else "n"
-    stub(heads[0] + RF_WIDTH / 2, r_foot - 0.3, lower, "out" + net, -1)
+    stub(heads[0] + RF_WIDTH / 2, r_foot - 0.3, lower, "in" + net, -1)
     stub(heads[-1] + RF_WIDTH / 2, r_foot - 0.3, lower, "rf", -1)
 
 # TRACKS
@@ -291,7 +291,8 @@ x_switch = column_x[2]
 for side in (-1, 1):
     own, other = ("outp", "outn") if side < 0 else ("outn", "outp")
     lower.draw("rf", side * -x_outer, side * -x_switch)
-    lower.draw(own, side * (-x_resistor + 0.6), 0)
+    lower.draw("in" + own[3:], side * (-x_resistor + 0.6), 0)
+    lower.draw(own, side * -x_track, 0)
     lower.draw(other, side * -x_track, 0)
     upper.draw("rf", side * -x_track, side * -x_switch)
 for net in ("vss", "inp", "inn"):
