@@ -44,14 +44,15 @@ test: build pytest signoff pending
 ppm-worst-offset: build
 	$(PYTHON) scripts/ppm_worst_offset.py --config $(CONFIG) --corners tt,slow_cold,fast_hot --record doc/runs/ppm_worst_offset.txt
 
-# The short benches once at each crossed corner, recorded in doc/runs/.
+# The short benches once at each crossed corner, recorded in doc/runs/ with any row they miss.
 CROSSED := ss_low_hot,ff_low_hot,ff_high_cold,ss_fast_passives,ff_slow_passives
 crossed-corners: build
-	{ echo "Written by make crossed-corners: signoff sim scripts/crossed_corners.toml, run on $$(date +%F)."; \
-	  $(SIGNOFF) sim scripts/crossed_corners.toml ac noise stability startup ppm overload \
-	    --corner $(CROSSED) --samples 0 --out build/crossed; } > build/crossed.txt
 	mkdir -p doc/runs
-	grep -v "^Not a sign-off" build/crossed.txt > doc/runs/crossed_corners.txt
+	echo "Written by make crossed-corners: signoff sim scripts/crossed_corners.toml, run on $$(date +%F)." > build/crossed.txt
+	status=0; $(SIGNOFF) sim scripts/crossed_corners.toml ac noise stability startup ppm overload \
+	    --corner $(CROSSED) --samples 0 --out build/crossed >> build/crossed.txt || status=$$?; \
+	  grep -v "^Not a sign-off" build/crossed.txt > doc/runs/crossed_corners.txt; \
+	  echo "signoff sim exit status: $$status" >> doc/runs/crossed_corners.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -114,16 +114,103 @@ Falling-edge flop in synthesis
     The kit has no falling-edge flop, and dfflibmap left rel's falling-edge flop unmapped. Fix:
     the synthesis script legalises it to an inverted-clock flop first.
 
-Open at the end of the first cut
---------------------------------
+Saturated slot carried into the next
+    A 50 mV, 74 MHz pulse followed by a 1 mV symbol with its empty slot first decoded wrongly at
+    slow_cold (margin -11.3 mV) and almost so at tt (2.4 mV), in the overload bench on the first
+    cut. Runs of changed copies of the deck found two causes. The hold filters carried 10 to 12 mV
+    of the saturated slot into the next, which an ideal short of each filter node to its replica
+    during the precharge removed at every corner but slow_cold. At slow_cold a 74 MHz pulse is
+    still at full swing when the strip sleeps, so the coupling capacitors of stages 3 to 5 keep
+    13 to 20 mV of differential offset, which the 10 ns precharge only brings down to 4 to 5 mV
+    and the later stages turn into about 97 mV at the rectifier. Fix: NMOS switches short mid to
+    mid_ref and det to det_ref while pre is high, and each replica gate follows its own input
+    through its 200 kohm resistor and 0.1 pF, so a slow differential offset lifts tail_ref as much
+    as tail. The switches alone still gave -1.6 mV at slow_cold. With both, the overload bench met
+    its row at every corner and at ss, 1.08 V, 85 C, and the 26 MHz rise fell by about 0.9 mV at
+    tt.
+
+Extracted stage1 slow at slow_cold
+    With stage1 drawn, start-up at slow_cold read 20.9 ns against 13.7 ns on the schematic. The
+    output common mode stayed about 20 mV off after the release, and the 26 MHz envelope 1.1 dB
+    low. A copy of the chain's startup deck that saved every coupling node showed the stage1
+    output 1.4 mV high after the release, because the stage1 input was left below its trip
+    point, and the later stages multiplied that. The drawn feedback resistor carries about 80 fF
+    of wiring on each side. With its switch at the input end, the whole resistor sat on the
+    collapsed output in sleep and drew charge from the stage1 input at every wake. Fix: the switch
+    moved to the output end of Rf, so the resistor stays at the input voltage through sleep. The
+    startup run at slow_cold then read 13.7 ns. Four other changes were tried first on the same
+    extracted stage1 and were worse at slow_cold: stage1 precharge gates 1.5 times wider
+    (21.8 ns), every precharge gate 1.5 times wider (22.0 ns), half-size injection dummies on the
+    stage2 and stage3 inputs (23.0 ns) and pre raised 1 ns after en (25.2 ns). Moving the switch in
+    the schematic stages 2 and 3 as well read 24.0 ns, for a reason we did not isolate, so those
+    cells keep the switch at the input end.
+
+Layout of stage1
+    The first drawings failed DRC on pSD spacing between PMOS columns (one implant now covers the
+    row), on vias where the header's drains met the PMOS sources (the header drains rise to their
+    own vddi track) and on tie vias next to device vias. LVS refused the estimated wire
+    capacitors, which the extracted netlist replaces. The first layout that passed put the pre
+    and pre_b tracks beside one input each, and the chain then showed a 125 mV differential step
+    at the fifth stage after the release. The tracks were reordered so that every input has its
+    own output and the other input as neighbours, and the step fell to about 1.4 mV.
+
+Release at 5 ns
+    A startup run with the precharge released 5 ns after enable read 100 (not settled) at
+    slow_cold, with the stage1 input 2.8 mV from its awake value at the release, and 20.7 ns at
+    tt (``signoff sim ... startup --at release=5e-9``, with the Rf switch at the output end in
+    every stage). The release stays at 10 ns and the 10 ns stretch row stays missed.
+
+Stage1 input droop in sleep
+    The startup bench prints the droop of the stage1 input common mode over the sleep before
+    slot 3 (stage1_droop_mv) and what is left of it at the release (stage1_residual_mv). At
+    fast_hot the droop is 23 mV, from subthreshold leakage of the precharge NMOS with 0.5 V across
+    it, and the precharge restores it to about 0.1 mV, so it costs nothing in start-up or
+    detection. No change was made.
+
+Common mode while awake
+    The awake chain amplifies an input common-mode signal by 18.6 to 21.6 dB and the supply by
+    11.4 to 14.4 dB at 50 MHz over the three corners (ac bench, CI run of 2026-12-20). det and
+    det_ref follow a slow common-mode change together, but a fast one does not. A scratch copy of
+    the ppm deck with a 20 mV common-mode step 40 ns into each empty slot moved the rises at tt
+    from 16.7 to 6.1 mV (26 MHz) and from 12.1 to 1.2 mV (74 MHz), and at slow_cold from 18.8 to
+    27.9 mV and from 7.7 to 12.4 mV. No symbol was decoded wrongly, but the 74 MHz rise at tt fell
+    below the 3 mV that detection needs. The mixer's common mode must therefore stay settled while
+    the strip is awake, as the ports table says, and a step at enable is the only one the strip
+    tolerates.
+
+Crossed corners
+---------------
+
+``make crossed-corners`` ran the ac, noise, stability, startup, ppm and overload benches once at
+five crossings of the specification's ranges, on the design of the CI run of 2026-12-20, and
+recorded them in ``doc/runs/crossed_corners.txt``. The locked corners are unchanged.
+
+=================  ========  ========  ==========  ==========  ==========  ========  ============
+corner             gain dB   startup   noise       rise 26     rise 74     latch dB  overload
+                             ns        nV/rtHz     mV          mV                    margin mV
+=================  ========  ========  ==========  ==========  ==========  ========  ============
+ss 1.08 V 85 C     38.3      13.8      **6.40**    12.7        5.5         13.1      5.0
+ff 1.08 V 85 C     39.4      12.6      5.26        10.5        7.6         13.1      7.3
+ff 1.32 V -20 C    41.6      11.6      3.48        17.1        15.5        13.0      14.8
+ss, fast passives  38.1      13.7      5.53        14.9        7.1         13.1      6.1
+ff, slow passives  40.8      11.9      4.54        13.1        10.2        13.1      7.9
+=================  ========  ========  ==========  ==========  ==========  ========  ============
+
+Every block works at every crossing and no symbol is decoded wrongly. The noise at ss, 1.08 V,
+85 C misses its 6 nV/rtHz limit, because stage1's gm falls with both the low supply and the heat.
+It stands as a listed item in ``signoff/pending``. About 30% more stage1 gm, which costs about
+16 uA of average current, is the fix to try. The overload margin there is the lowest (5.0 mV,
+pulse slot first).
+
+Open items
+----------
 
 - The rectifier filter settles to 98% in 75 to 76 ns at slow_cold, just over the 75 ns window,
-  and leaves about 20% peak-to-peak ripple at 26 MHz in a block run at tt.
-- Stage3 and stage4 poles are about 250 MHz at tt (ac bench), below the 300 MHz aimed at for
+  and leaves about 20% peak-to-peak ripple at 26 MHz in a block run at tt (first cut).
+- Stage3 and stage4 poles are about 240 MHz at tt (ac bench), below the 300 MHz aimed at for
   slow_cold.
-- The mirror tails leak up to 16 nA each in sleep at fast_hot.
-- The stage1 input droops by 23 mV in common mode over the 0.9 us of sleep at fast_hot (a
-  scratch copy of the startup deck at fast_hot, slot 2 to slot 3), against the 5 mV aimed at.
-  The 7.5 um precharge NMOS, with its gate at 0 V and 0.5 V across it, leaks below threshold. The
-  precharge restores it every slot, and start-up at fast_hot still reads 14.4 ns, but a
-  shorter or stacked off-state path is to be tried.
+- The mirror tails leak up to 16 nA each in sleep at fast_hot (first cut).
+- The replica low-pass capacitors collapse with the fifth stage's outputs in sleep, so det_ref
+  starts each slot low and an empty slot reads 15 to 33 mV of det - det_ref. The pedestal is the
+  same in every slot and cancels in the comparison. An en-gated switch in series with each
+  200 kohm resistor is the fix to try (review finding F4).

@@ -146,9 +146,8 @@ plan worked cases through them by hand.
        stay more than 1 dB off until 12.8 ns after it starts (22.8 ns after enable), while the
        bench drives only 50 MHz.
      - wrong figure
-     - Open. The bench keeps the plan's method (50 MHz, against .ac). A reference run with the
-       strip held awake, and runs at 26 and 74 MHz, are the fix to try.
-     - pending row startup_band_edges
+     - Fixed as E2 below. The startup bench compares with a strip held awake at 26, 50 and 74 MHz.
+     - startup bench (startup_26_ns, startup_50_ns, startup_74_ns)
    * - D2
      - With 1 MHz corners, an error left at the stage1 input at release decays in about 200 ns, and
        the stages have a common-mode gain above one. If the stage1 precharge switch is 3 to 7 kohm
@@ -160,18 +159,137 @@ plan worked cases through them by hand.
      - With the release at 10 ns no gain exists before 10 ns, so the 10 ns stretch row cannot be met
        with this timing.
      - wrong figure (stretch)
-     - Recorded. The 5 ns release would need a switch twice as strong.
+     - Recorded. A 5 ns release was tried as E3 below and not kept.
      - startup_fast stretch row
    * - D4
      - The 0.3 pF output load doubles the second filter time constant, so 93.6% settles in the
        window and the carry-over from the previous slot takes 13% of the rise.
      - wrong figure (margin)
-     - Open. The ppm bench applies the load, and the first cut's rise is large (see the README).
-       A smaller R2 (about 17 kohm) is the fix to try.
-     - ppm bench
+     - The carry-over is gone, because the filters are now reset to their replicas while pre is
+       high (E1). The partial settling stays, and the ppm bench measures the rise with the load.
+     - ppm bench, overload bench
    * - D5
      - The upper counter is clocked by the low counter's most significant bit, a data net that the
        stock SDC does not declare, so its paths to en, pre and rel go untimed.
      - risk
      - Open until the flow exists. Its SDC must declare a generated clock on that bit.
      - pending row sequencer_flow
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as netlists and waveforms, and changed copies of its own decks were
+run at the locked corners and at two crossed ones. Each finding below names the run that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - what was done
+     - covered by
+   * - E1
+     - A saturating pulse (50 mV peak at the source) left the next empty slot 7 to 14 mV high, so a
+       1 mV symbol whose empty slot follows it decoded wrongly at slow_cold, fast_hot and at ss,
+       1.08 V, 85 C.
+     - blocks detection
+     - Two causes were found by runs (design notes). The filter nodes are now shorted to their
+       replicas while pre is high, and each replica gate follows its own input through a 6.5 MHz
+       low-pass, which cancels the offset that saturation leaves on the coupling capacitors.
+     - overload bench and its project row at every corner, with both symbol orders
+   * - E2
+     - Start-up against the .ac gain counted the burst's own high-pass transient at 26 MHz.
+     - wrong figure
+     - startup_ns is the worst of 26, 50 and 74 MHz against a strip held awake and fed the same
+       burst, with the common mode judged against the same reference.
+     - startup bench and the known-answer tests of ``startup_time``
+   * - E3
+     - 19.7 ns at slow_cold by the old method left no room, and the stretch row needs a release
+       before 10 ns.
+     - risk
+     - The fair figure at slow_cold is now 13.7 ns on the extracted stage1. A release at 5 ns was
+       tried and read 100 (not settled) at slow_cold and 20.7 ns at tt, so the release stays at
+       10 ns and the stretch row stays missed (design notes).
+     - startup bench, startup_fast stretch row
+   * - E4
+     - The awake chain amplifies an input common-mode signal by about 20 dB and the supply by about
+       13 dB at 50 MHz.
+     - design note
+     - The ac bench prints both gains, the README gives them, and the design notes say what a
+       common-mode step while awake does to detection.
+     - ac bench (cm_gain_db, supply_gain_db)
+   * - E5
+     - stage5 was stage2 verbatim.
+     - style
+     - The fifth stage uses the stage2 cell, whose pole with the rectifier load is higher than with
+       its own Cc2 load.
+     - ac bench (pole_stage5_mhz)
+   * - E6
+     - The ppm bench's hold times and pulse windows were fixed numbers tied to one sequencer
+       latency.
+     - risk
+     - The hold times follow the measured enable edges, and the measurement fails when an edge lies
+       more than 1 ns from where the pulse sources assume it.
+     - ppm bench, tests of ``slot_holds``
+   * - stage1_droop
+     - The stage1 input droops by about 23 mV in sleep at fast_hot.
+     - risk
+     - Shown to cost nothing. The precharge restores it, and what is left at the release is about
+       0.1 mV (stage1_residual_mv). The row was dropped from the pending list.
+     - startup bench (stage1_droop_mv, stage1_residual_mv)
+
+Review of the third plan
+------------------------
+
+The plan was changed in six places (the fifth stage as a stage2 cell, the Rf switch at the output
+end of stage1's resistor, the rectifier's filter reset and replica low-pass, the startup method,
+the ppm hold times and the drawn stage1). A reviewer who had only the specification and the changed
+plan worked cases through them by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - what was done
+     - covered by
+   * - F1
+     - With the stage2 cell as the fifth stage, the plan's current budget (stage5 at a third of
+       stage1) is low by 12 uA.
+     - wrong figure (plan)
+     - The budget was only an estimate. The first cut already used the stage2 sizes for the fifth
+       stage, and the current bench measures the whole strip with the sequencer.
+     - current bench
+   * - F2
+     - The 20 mV mixer step and charge sharing at wake can leave the stage1 input off its trip point
+       at the release, and the chain's common-mode gain carries it to the output.
+     - risk
+     - Measured. The stage1 input is within 0.2 mV of its awake value at the release at every corner
+       on the extracted stage1, and the output common mode passes its 20 mV limit. The startup bench
+       prints the residual.
+     - startup bench (stage1_residual_mv)
+   * - F3
+     - The replica low-pass passes about a quarter of a 26 MHz signal, which lowers the rise by
+       6 to 9%.
+     - wrong figure
+     - Confirmed. The 26 MHz rise fell by about 0.9 mV at tt, and every detection row keeps a large
+       margin.
+     - ppm bench
+   * - F4
+     - The replica low-pass capacitors collapse with the fifth stage's outputs in sleep, so det_ref
+       starts each slot low and the empty slot reads a pedestal of det - det_ref.
+     - risk
+     - Open. The pedestal (15 to 33 mV) is the same in every slot and cancels in the comparison,
+       and the overload and ppm rows are met. An en-gated switch in series with each 200 kohm
+       resistor, as for Rf, is the fix to try.
+     - ppm and overload benches
+   * - F5
+     - The plan's CPU estimates for the startup and overload benches are far too low.
+     - wrong figure (plan)
+     - The measured times are given in the README. CI runs the corners in parallel.
+     - CI run time

@@ -27,13 +27,6 @@ def _numbers(text):
     return [_number(part) for part in text.split(",")]
 
 
-def _slots(text):
-    try:
-        return [int(part) for part in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"slots must be a comma list of whole numbers, got {text!r}") from None
-
-
 def _symbols(text):
     if any(part not in ("0", "1") for part in text.split(",")):
         raise argparse.ArgumentTypeError(f"symbols must be a comma list of 0 and 1, got {text!r}")
@@ -45,6 +38,10 @@ def _whole_numbers(text):
     if not all(number.isdigit() for number in numbers) or len(set(numbers)) != len(numbers):
         raise argparse.ArgumentTypeError(f"expected a comma list of different whole numbers, got {text!r}")
     return numbers
+
+
+def _slots(text):
+    return [int(number) for number in _whole_numbers(text)]
 
 
 def _names(text):
