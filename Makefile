@@ -6,7 +6,7 @@ KLAYOUT ?= klayout
 
 include syn/Makefile.inc
 
-.PHONY: all build layout sim test pytest signoff pending ppm-worst-offset crossed-corners clean
+.PHONY: all build layout sim test pytest signoff pending ppm-worst-offset crossed-corners datasheet clean
 
 all: build
 
@@ -56,3 +56,9 @@ crossed-corners: build
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# The plots and the row table in doc/datasheet/ are made from a whole signoff run and committed.
+RUN ?= build/signoff
+datasheet:
+	PYTHONPATH=. $(PYTHON) scripts/datasheet.py --run $(RUN) --out doc/datasheet
