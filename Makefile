@@ -6,7 +6,7 @@ KLAYOUT ?= klayout
 
 include syn/Makefile.inc
 
-.PHONY: all build layout sim test pytest signoff pending ppm-worst-offset crossed-corners clean
+.PHONY: all build layout sim seq test pytest signoff pending ppm-worst-offset crossed-corners clean
 
 all: build
 
@@ -25,6 +25,10 @@ doc/stage1_layout.png: build/layout/stage1.gds layout/snapshot.py
 
 sim: build
 	$(SIGNOFF) sim $(CONFIG) ppm --corner tt
+
+# Sequencer testbench and reset test, RTL and gates
+seq: build/syn/sequencer.v
+	$(PYTHON) verif/run_seq.py --out build/seq
 
 pytest:
 	$(PYTHON) -m pytest -q tests

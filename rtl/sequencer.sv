@@ -65,7 +65,7 @@ module sequencer (
 
   // OUTPUTS
   logic rel_set;       // rises on edge 2, clears on edge 10
-  logic rel_cut;       // high from 95 ns to 105 ns
+  logic rel_allow;     // low from 95 ns to 105 ns and in reset
 
   always_ff @(posedge gated_clk or negedge reset_n)
     if (!reset_n) begin
@@ -79,11 +79,12 @@ module sequencer (
     end
 
   // rel must fall on the falling edge at 95 ns. The two flops never change
-  // together, so the gate below cannot glitch.
+  // together in a slot. Both reset low, so a reset that clears them together
+  // can only pull rel low and leaves no runt pulse on it.
   always_ff @(negedge gated_clk or negedge reset_n)
-    if (!reset_n) rel_cut <= 1'b0;
-    else          rel_cut <= high == 4'd1 && low == 4'd0;
+    if (!reset_n) rel_allow <= 1'b0;
+    else          rel_allow <= !(high == 4'd1 && low == 4'd0);
 
-  assign rel = rel_set && !rel_cut;
+  assign rel = rel_set && rel_allow;
 
 endmodule
