@@ -6,7 +6,7 @@ KLAYOUT ?= klayout
 
 include syn/Makefile.inc
 
-.PHONY: all build layout sim test pytest signoff pending ppm-worst-offset crossed-corners clean
+.PHONY: all build layout sim flow test pytest signoff pending ppm-worst-offset crossed-corners clean
 
 all: build
 
@@ -25,6 +25,10 @@ doc/stage1_layout.png: build/layout/stage1.gds layout/snapshot.py
 
 sim: build
 	$(SIGNOFF) sim $(CONFIG) ppm --corner tt
+
+# The sequencer through ORFS, then its violations and its slack at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py --work build/flow
 
 pytest:
 	$(PYTHON) -m pytest -q tests

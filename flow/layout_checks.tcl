@@ -1,0 +1,16 @@
+read_db $::env(RESULTS_DIR)/6_final.odb
+
+check_antennas -report_file $::env(REPORTS_DIR)/final_antennas.log
+
+# A signal net with two or more pins and no wire is unrouted.
+set unrouted 0
+foreach net [[ord::get_db_block] getNets] {
+  if {[$net isSpecial] || [$net getSigType] in {POWER GROUND}} continue
+  if {[llength [$net getITerms]] + [llength [$net getBTerms]] < 2} continue
+  if {[$net getWire] eq "NULL"} {
+    puts "unrouted: [$net getName]"
+    incr unrouted
+  }
+}
+puts "unrouted nets $unrouted"
+puts "design is routed [design_is_routed -verbose]"
