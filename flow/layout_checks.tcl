@@ -12,5 +12,7 @@ foreach net [[ord::get_db_block] getNets] {
     incr unrouted
   }
 }
+if {![design_is_routed -verbose] && $unrouted == 0} {
+  error "design_is_routed finds unrouted nets that the wire count missed"
+}
 puts "unrouted nets $unrouted"
-puts "design is routed [design_is_routed -verbose]"
