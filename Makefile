@@ -6,7 +6,7 @@ KLAYOUT ?= klayout
 
 include syn/Makefile.inc
 
-.PHONY: all build layout sim seq test pytest signoff pending ppm-worst-offset crossed-corners datasheet clean
+.PHONY: all build layout sim seq flow test pytest signoff pending ppm-worst-offset crossed-corners datasheet clean
 
 all: build
 
@@ -29,6 +29,10 @@ sim: build
 # Sequencer testbench and reset test, RTL and gates
 seq: build/syn/sequencer.v
 	$(PYTHON) verif/run_seq.py --out build/seq
+
+# The sequencer through ORFS, then its violations and its slack at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py --work build/flow
 
 pytest:
 	$(PYTHON) -m pytest -q tests
