@@ -1,0 +1,270 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ifmeas import MeasureError, envelope, read_values, read_wrdata
+from model.fit import (FitError, SlotTiming, fit_coupling, fit_input, fit_ladder, fit_law, fit_stage,
+                       fit_startup)
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = Path(__file__).resolve().parent / "decks"
+SOURCE = Path(__file__).resolve().parent / "ifchain.va"
+
+SOURCE_OHM = 1000  # differential source of every strip bench
+GAIN_MHZ = 50
+STRIP_AMPLITUDES_MV = (0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0)
+STARTUP_ENABLE = 405e-9  # s, after 400 ns asleep
+STARTUP_WINDOW = 95e-9  # s, awake part of a slot
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small|no convergence",
+                           re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECKS AND RUNS
+
+class Runner:
+    def __init__(self, work, header, netlist):
+        self.work = work
+        self.fields = {"header": header, "netlist": netlist, "root": str(ROOT)}
+        self.seconds = 0.0
+
+    def deck(self, template, name, **fields):
+        text = (DECKS / template).read_text()
+        for key, value in {**self.fields, **fields}.items():
+            text = text.replace(f"@{key}@", str(value))
+        left = re.findall(r"@\w+@", text)
+        if left:
+            raise BenchError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+        path = self.work / name
+        path.write_text(text)
+        return path
+
+    def ngspice(self, template, *outputs, **fields):
+        name = Path(template).stem
+        deck = self.deck(template, f"{name}.sp", **fields)
+        log = self.work / f"{name}.log"
+        for output in outputs:
+            (self.work / output).unlink(missing_ok=True)
+        started = time.monotonic()
+        with open(log, "w") as handle:
+            status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work, stdout=handle,
+                                    stderr=subprocess.STDOUT).returncode
+        self.seconds += time.monotonic() - started
+        text = log.read_text(errors="replace")
+        problem = NGSPICE_ERROR.search(text)
+        if status != 0 or problem:
+            raise BenchError(f"ngspice failed on {deck.name} (exit {status}"
+                             f"{', ' + problem.group(0).strip() if problem else ''}), see {log}")
+        missing = [output for output in outputs if not (self.work / output).is_file()]
+        if missing:
+            raise BenchError(f"{deck.name} wrote no {', '.join(missing)}, see {log}")
+
+
+def complex_vectors(data, *names):
+    return [data[f"{name}_re"] + 1j * data[f"{name}_im"] for name in names]
+
+
+def at_frequency(freq, values, target):
+    log_freq = np.log10(freq)
+    return complex(np.interp(math.log10(target), log_freq, values.real),
+                   np.interp(math.log10(target), log_freq, values.imag))
+
+
+def tone_fit(t, values, freq, start, stop, reference=0.0):
+    """Peak amplitude of the tone at freq in values between start and stop, and its phase (rad)
+    against a sine that starts at reference."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 20:
+        raise BenchError(f"too few samples between {start:g} and {stop:g} s")
+    phase = 2 * math.pi * freq * (t[inside] - reference)
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones(phase.size)])
+    coefficients, *_ = np.linalg.lstsq(basis, values[inside], rcond=None)
+    return float(math.hypot(coefficients[0], coefficients[1])), float(math.atan2(coefficients[1], coefficients[0]))
+
+
+# TRANSISTOR BLOCKS
+
+def fit_chain(runner):
+    runner.ngspice("chain.sp", "op.txt", "chain_ac.dat", "chain_noise.dat")
+    op = read_values(runner.work / "op.txt", ("det_level", "iref_level", "gate_level"))
+    names = ["vin", "in1", "out1", "in2", "out2", "in3", "out3", "in4", "out4", "in5", "out5"]
+    data = read_wrdata(runner.work / "chain_ac.dat", ["frequency"] + [f"{n}_{part}" for n in names for part in ("re", "im")])
+    freq = data["frequency"]
+    nodes = dict(zip(names, complex_vectors(data, *names)))
+
+    card = {}
+    current = (1 - nodes["vin"]) / SOURCE_OHM
+    card["c_in"], card["r_in"], card["c_stage"] = fit_input(freq, nodes["vin"], nodes["in1"], current)
+    for stage in range(1, 6):
+        ratio = nodes[f"out{stage}"] / nodes[f"in{stage}"]
+        card[f"gain{stage}"], card[f"pole{stage}"] = fit_stage(freq, ratio)
+    for coupling in range(1, 5):
+        ratio = nodes[f"in{coupling + 1}"] / nodes[f"out{coupling}"]
+        card[f"transmission{coupling}"], card[f"corner{coupling}"] = fit_coupling(freq, ratio)
+    card["det_level"] = op["det_level"]
+    card["r_iref"] = op["iref_level"] / 10e-6
+    return card, op, freq, nodes["out5"]
+
+
+def fit_start(runner):
+    outputs = [f"startup_{strip}_{run}.dat" for strip in (0, 1) for run in ("sine", "cosine", "none")]
+    record = STARTUP_ENABLE - 10e-9
+    runner.ngspice("startup.sp", *outputs, enable=f"{STARTUP_ENABLE:.4g}",
+                   stop=f"{STARTUP_ENABLE + STARTUP_WINDOW:.4g}", record=f"{record:.4g}")
+
+    def runs(strip):
+        return [read_wrdata(runner.work / f"startup_{strip}_{run}.dat", ("time", "vdiff"))
+                for run in ("sine", "cosine", "none")]
+
+    woken = runs(0)
+    awake = runs(1)
+    t = woken[0]["time"]
+    t = t[(t >= STARTUP_ENABLE) & (t <= STARTUP_ENABLE + STARTUP_WINDOW)]
+
+    def strip_envelope(strip_runs):
+        sine, cosine, none = ((run["time"], run["vdiff"]) for run in strip_runs)
+        return envelope(t, sine, cosine, none)
+
+    return fit_startup(t, strip_envelope(woken), strip_envelope(awake), STARTUP_ENABLE,
+                       STARTUP_ENABLE + 10e-9, STARTUP_ENABLE + STARTUP_WINDOW)
+
+
+def fit_rectifier(runner, op, strip_gain):
+    runner.ngspice("rectifier_ac.sp", "rectifier_ac.dat", gate_level=f"{op['gate_level']:.6g}")
+    data = read_wrdata(runner.work / "rectifier_ac.dat", ("frequency", "mid_re", "mid_im", "det_re", "det_im"))
+    ladder = fit_ladder(data["frequency"], *complex_vectors(data, "mid", "det"))
+
+    # Drive at the stage5 input that each strip amplitude gives, from the chain's .ac
+    levels = ["0"] + [f"{amplitude * 1e-3 * strip_gain['in5']:.4e}" for amplitude in STRIP_AMPLITUDES_MV]
+    runner.ngspice("rectifier_sweep.sp", *[f"sweep_{level}.dat" for level in levels], amplitudes=" ".join(levels))
+    timing = SlotTiming()
+    empty = None
+    amplitudes, phases, rises = [], [], []
+    for level in levels:
+        run = read_wrdata(runner.work / f"sweep_{level}.dat", ("time", "vrect", "vdet"))
+        held = float(np.interp(timing.read, run["time"], run["vdet"]))
+        if empty is None:
+            empty = held
+            continue
+        amplitude, phase = tone_fit(run["time"], run["vrect"], timing.tone, 60e-9, 95e-9, timing.burst_start)
+        amplitudes.append(amplitude)
+        phases.append(phase)
+        rises.append(held - empty)
+
+    # The held value depends on the phase of the ripple when rel opens, so the law is fitted at
+    # the phase that the tone has at the rectifier input.
+    phase = float(np.angle(np.mean(np.exp(1j * np.array(phases)))))
+    timing = timing._replace(phase=phase)
+    law_gain, law_scale = fit_law(amplitudes, rises, ladder, timing)
+    card = {"law_gain": law_gain, "law_scale": law_scale, "tau_a": ladder.tau_a, "tau_b": ladder.tau_b,
+            "cap_ratio": ladder.cap_ratio}
+    return card, np.array(amplitudes), np.array(rises), phase
+
+
+# MODEL
+
+def write_card(path, card):
+    lines = [f"* model card written by model/bench.py from transistor runs at {os.environ.get('SIGNOFF_CORNER', '?')}",
+             ".model ifchain_fit ifchain"]
+    lines += [f"+ {name}={value:.6e}" for name, value in card.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def compile_model(work):
+    target = work / "ifchain.osdi"
+    target.unlink(missing_ok=True)
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise BenchError(f"openvaf failed on {SOURCE}:\n{result.stdout}{result.stderr}")
+    return target
+
+
+def write_table(path, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# COMMAND
+
+def main():
+    try:
+        work = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"model bench: {missing.args[0]} is not set", file=sys.stderr)
+        return 1
+    started = time.monotonic()
+    runner = Runner(work, header, netlist)
+    figures = []
+    try:
+        # TRANSISTOR BLOCKS
+        card, op, freq, chain_out5 = fit_chain(runner)
+        transistor = read_wrdata(work / "chain_ac.dat", ("frequency", "in5_re", "in5_im"))
+        in5 = complex_vectors(transistor, "in5")[0]
+        strip_gain = {"in5": abs(at_frequency(freq, in5, GAIN_MHZ * 1e6)),
+                      "out5": abs(at_frequency(freq, chain_out5, GAIN_MHZ * 1e6))}
+        card["tau_start"] = fit_start(runner)
+        rectifier_card, rect_amplitudes, rect_rises, rect_phase = fit_rectifier(runner, op, strip_gain)
+        card.update(rectifier_card)
+
+        # MODEL CARD AND COMPILE
+        card_path = work / "ifchain_card.spice"
+        write_card(card_path, card)
+        osdi = compile_model(work)
+        fields = {"osdi": osdi, "card": card_path}
+
+        # MODEL GAIN AGAINST TRANSISTORS
+        runner.ngspice("model_ac.sp", "model_ac.dat", **fields)
+        model = read_wrdata(work / "model_ac.dat", ("frequency", "out5_re", "out5_im"))
+        model_out5 = complex_vectors(model, "out5")[0]
+        if not np.allclose(model["frequency"], freq, rtol=1e-6):
+            raise BenchError("model and transistor .ac differ in their frequencies")
+        model_gain_db = 20 * math.log10(abs(at_frequency(freq, model_out5, GAIN_MHZ * 1e6)))
+        transistor_gain_db = 20 * math.log10(strip_gain["out5"])
+        write_table(work / "gain_curves.dat", ("frequency_hz", "transistor_db", "model_db"),
+                    zip(freq, 20 * np.log10(np.abs(chain_out5)), 20 * np.log10(np.abs(model_out5))))
+
+        # DETECTOR RISE, MODEL AGAINST TRANSISTORS
+        # The burst phase is chosen so that the tone reaches the model's rectifier at the phase it had
+        # in the transistor sweep.
+        strip_mv = rect_amplitudes / strip_gain["out5"] * 1e3
+        levels = ["0"] + [f"{amplitude * 1e-3:.4e}" for amplitude in strip_mv]
+        phase = math.degrees(rect_phase - np.angle(at_frequency(freq, model_out5, GAIN_MHZ * 1e6)))
+        runner.ngspice("model_rise.sp", *[f"model_rise_{level}.dat" for level in levels], amplitudes=" ".join(levels),
+                       phase=f"{phase:.2f}", **fields)
+        timing = SlotTiming()
+        held = [float(np.interp(timing.read, run["time"], run["vdet"]))
+                for run in (read_wrdata(work / f"model_rise_{level}.dat", ("time", "vdet")) for level in levels)]
+        model_rises = np.array(held[1:]) - held[0]
+        write_table(work / "detector_rise.dat", ("strip_amplitude_mv", "transistor_rise_mv", "model_rise_mv"),
+                    zip(strip_mv, rect_rises * 1e3, model_rises * 1e3))
+
+        figures += [(f"fit_{name}", value) for name, value in card.items()]
+        figures += [
+            ("transistor_gain_db", transistor_gain_db),
+            ("model_gain_db", model_gain_db),
+            ("gain_err_db", abs(model_gain_db - transistor_gain_db)),
+            ("model_rise_1mv_mv", float(np.interp(1.0, strip_mv, model_rises * 1e3))),
+            ("transistor_rise_1mv_mv", float(np.interp(1.0, strip_mv, rect_rises * 1e3))),
+        ]
+    except (BenchError, FitError, MeasureError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    figures += [("ngspice_s", runner.seconds), ("command_s", time.monotonic() - started)]
+    print("\n".join(f"{name} = {value:.6g}" for name, value in figures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
