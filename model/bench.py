@@ -9,9 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from ifmeas import MeasureError, envelope, read_values, read_wrdata
-from model.fit import (FitError, SlotTiming, fit_coupling, fit_input, fit_ladder, fit_law, fit_stage,
-                       fit_startup)
+from ifmeas import MeasureError, envelope, noise_average, ppm_decode, read_values, read_wrdata, slot_holds
+from model.fit import (FitError, SlotTiming, band_density, fit_coupling, fit_input, fit_ladder, fit_law, fit_stage,
+                       fit_startup, white_noise)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -22,8 +22,17 @@ GAIN_MHZ = 50
 STRIP_AMPLITUDES_MV = (0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0)
 STARTUP_ENABLE = 405e-9  # s, after 400 ns asleep
 STARTUP_WINDOW = 95e-9  # s, awake part of a slot
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small|no convergence",
-                           re.IGNORECASE | re.MULTILINE)
+NOISE_STEP = 0.25e-9  # s, between input noise samples
+NOISE_RECORD = 12e-6  # s, of the noise run
+NOISE_SEED = 20261
+PATTERN_SEED = 64
+PACKET_SYMBOLS = 32
+FIRST_ENABLE = 65.2e-9  # s, first enable edge of the sequencer sources
+SLOT = 1e-6
+HOLD = 990e-9  # s, after each enable edge
+# A warning fails the run too, because ngspice goes on past a line that it could not read
+NGSPICE_ERROR = re.compile(r"\b(error|fatal|warning)\b|simulation interrupted|timestep too small|no convergence",
+                           re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -49,8 +58,8 @@ class Runner:
         path.write_text(text)
         return path
 
-    def ngspice(self, template, *outputs, **fields):
-        name = Path(template).stem
+    def ngspice(self, template, *outputs, name=None, **fields):
+        name = name or Path(template).stem
         deck = self.deck(template, f"{name}.sp", **fields)
         log = self.work / f"{name}.log"
         for output in outputs:
@@ -194,6 +203,62 @@ def write_table(path, header, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
+# STRETCH FIGURES ON THE MODEL
+
+def write_noise(path, density, stop):
+    t, values = white_noise(density, NOISE_STEP, stop, NOISE_SEED)
+    np.savetxt(path, np.column_stack([t, values]), fmt="%.6e")
+
+
+def model_noise(runner, fields, density, freq, model_out5):
+    """Input noise density of the model from its transient output, referred through its own .ac gain."""
+    write_noise(runner.work / "model_noise.txt", density, NOISE_RECORD + NOISE_STEP)
+    runner.ngspice("model_noise.sp", "model_noise.dat", noise_file="model_noise.txt", noise_step=f"{NOISE_STEP:g}",
+                   stop=f"{NOISE_RECORD:g}", **fields)
+    run = read_wrdata(runner.work / "model_noise.dat", ("time", "vrect"))
+
+    # The first microsecond carries the settling of the coupling corners
+    settled = run["time"] >= 1e-6
+    band_freq, output = band_density(run["time"][settled], run["vrect"][settled])
+    gain = np.abs(np.interp(np.log10(band_freq), np.log10(freq), model_out5.real)
+                  + 1j * np.interp(np.log10(band_freq), np.log10(freq), model_out5.imag))
+    return float(np.sqrt(np.mean((output / gain) ** 2)))
+
+
+def packet_pulses(symbols):
+    """PWL pairs of a gate that is 1 for 80 ns from 20 ns after the enable of each pulse slot."""
+    points = ["0 0"]
+    for index, symbol in enumerate(symbols):
+        slot = 3 + 2 * index + symbol
+        start = FIRST_ENABLE + (slot - 1) * SLOT + 20e-9
+        points += [f"{start:.6e} 0", f"{start + 0.1e-9:.6e} 1", f"{start + 80e-9:.6e} 1", f"{start + 80.1e-9:.6e} 0"]
+    return " ".join(points)
+
+
+def model_packets(runner, fields, density):
+    vvp = ROOT / "build/syn/sequencer.vvp"
+    if not vvp.is_file():
+        raise BenchError(f"{vvp} is missing, run make build")
+    link = runner.work / "sequencer.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    symbols = [int(bit) for bit in np.random.default_rng(PATTERN_SEED).integers(0, 2, PACKET_SYMBOLS)]
+    slots = list(range(3, 3 + 2 * PACKET_SYMBOLS))
+    stop = FIRST_ENABLE + (slots[-1] - 1) * SLOT + HOLD + 10e-9
+    write_noise(runner.work / "packet_noise.txt", density, stop + NOISE_STEP)
+    errors = {}
+    for mhz in (26, 74):
+        # Icarus cannot be started again after a reset, so each tone gets its own ngspice run
+        runner.ngspice("model_packet.sp", f"model_packet_{mhz}.dat", name=f"model_packet_{mhz}", tone_mhz=mhz,
+                       noise_file="packet_noise.txt", noise_step=f"{NOISE_STEP:g}", stop=f"{stop:.6g}",
+                       pulses=packet_pulses(symbols), **fields)
+        run = read_wrdata(runner.work / f"model_packet_{mhz}.dat", ("time", "vdet", "enable"))
+        holds = slot_holds(run["time"], run["enable"], slots, HOLD, FIRST_ENABLE, SLOT, 1e-9)
+        deltas, errors[mhz] = ppm_decode(run["time"], run["vdet"], holds, symbols)
+        errors[f"{mhz}_least_mv"] = min(deltas) * 1e3
+    return errors
+
+
 # COMMAND
 
 def main():
@@ -250,6 +315,12 @@ def main():
         write_table(work / "detector_rise.dat", ("strip_amplitude_mv", "transistor_rise_mv", "model_rise_mv"),
                     zip(strip_mv, rect_rises * 1e3, model_rises * 1e3))
 
+        # STRETCH
+        transistor_noise = read_wrdata(work / "chain_noise.dat", ("frequency", "vn"))
+        density = noise_average(transistor_noise["frequency"], transistor_noise["vn"])
+        noise = model_noise(runner, fields, density, freq, model_out5)
+        packets = model_packets(runner, fields, density)
+
         figures += [(f"fit_{name}", value) for name, value in card.items()]
         figures += [
             ("transistor_gain_db", transistor_gain_db),
@@ -257,12 +328,20 @@ def main():
             ("gain_err_db", abs(model_gain_db - transistor_gain_db)),
             ("model_rise_1mv_mv", float(np.interp(1.0, strip_mv, model_rises * 1e3))),
             ("transistor_rise_1mv_mv", float(np.interp(1.0, strip_mv, rect_rises * 1e3))),
+            ("transistor_noise_nv", density * 1e9),
+            ("model_noise_nv", noise * 1e9),
+            ("noise_err_db", abs(20 * math.log10(noise / density))),
+            ("packet_errors_26", packets[26]),
+            ("packet_errors_74", packets[74]),
+            ("model_packet_least_26_mv", packets["26_least_mv"]),
+            ("model_packet_least_74_mv", packets["74_least_mv"]),
         ]
     except (BenchError, FitError, MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     figures += [("ngspice_s", runner.seconds), ("command_s", time.monotonic() - started)]
-    print("\n".join(f"{name} = {value:.6g}" for name, value in figures))
+    print("\n".join(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}"
+                    for name, value in figures))
     return 0
 
 
