@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -18,6 +17,7 @@ DECKS = Path(__file__).resolve().parent / "decks"
 SOURCE = Path(__file__).resolve().parent / "ifchain.va"
 
 SOURCE_OHM = 1000  # differential source of every strip bench
+IREF = 10e-6  # A, into the iref pin of every strip bench
 GAIN_MHZ = 50
 STRIP_AMPLITUDES_MV = (0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0)
 STARTUP_ENABLE = 405e-9  # s, after 400 ns asleep
@@ -121,7 +121,7 @@ def fit_chain(runner):
         ratio = nodes[f"in{coupling + 1}"] / nodes[f"out{coupling}"]
         card[f"transmission{coupling}"], card[f"corner{coupling}"] = fit_coupling(freq, ratio)
     card["det_level"] = op["det_level"]
-    card["r_iref"] = op["iref_level"] / 10e-6
+    card["r_iref"] = op["iref_level"] / IREF
     return card, op, freq, nodes["out5"]
 
 
@@ -246,7 +246,7 @@ def model_packets(runner, fields, density):
     slots = list(range(3, 3 + 2 * PACKET_SYMBOLS))
     stop = FIRST_ENABLE + (slots[-1] - 1) * SLOT + HOLD + 10e-9
     write_noise(runner.work / "packet_noise.txt", density, stop + NOISE_STEP)
-    errors = {}
+    packets = {}
     for mhz in (26, 74):
         # Icarus cannot be started again after a reset, so each tone gets its own ngspice run
         runner.ngspice("model_packet.sp", f"model_packet_{mhz}.dat", name=f"model_packet_{mhz}", tone_mhz=mhz,
@@ -254,9 +254,9 @@ def model_packets(runner, fields, density):
                        pulses=packet_pulses(symbols), **fields)
         run = read_wrdata(runner.work / f"model_packet_{mhz}.dat", ("time", "vdet", "enable"))
         holds = slot_holds(run["time"], run["enable"], slots, HOLD, FIRST_ENABLE, SLOT, 1e-9)
-        deltas, errors[mhz] = ppm_decode(run["time"], run["vdet"], holds, symbols)
-        errors[f"{mhz}_least_mv"] = min(deltas) * 1e3
-    return errors
+        deltas, errors = ppm_decode(run["time"], run["vdet"], holds, symbols)
+        packets[mhz] = errors, min(deltas) * 1e3
+    return packets
 
 
 # COMMAND
@@ -316,6 +316,8 @@ def main():
                     zip(strip_mv, rect_rises * 1e3, model_rises * 1e3))
 
         # STRETCH
+        # Noise and packets are figures of the model alone. The transistors give only the noise
+        # density that sizes the input source.
         transistor_noise = read_wrdata(work / "chain_noise.dat", ("frequency", "vn"))
         density = noise_average(transistor_noise["frequency"], transistor_noise["vn"])
         noise = model_noise(runner, fields, density, freq, model_out5)
@@ -331,10 +333,10 @@ def main():
             ("transistor_noise_nv", density * 1e9),
             ("model_noise_nv", noise * 1e9),
             ("noise_err_db", abs(20 * math.log10(noise / density))),
-            ("packet_errors_26", packets[26]),
-            ("packet_errors_74", packets[74]),
-            ("model_packet_least_26_mv", packets["26_least_mv"]),
-            ("model_packet_least_74_mv", packets["74_least_mv"]),
+            ("packet_errors_26", packets[26][0]),
+            ("packet_errors_74", packets[74][0]),
+            ("model_packet_least_26_mv", packets[26][1]),
+            ("model_packet_least_74_mv", packets[74][1]),
         ]
     except (BenchError, FitError, MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
