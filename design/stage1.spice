@@ -1,16 +1,16 @@
 .subckt stage1 inp inn outp outn en en_b pre pre_b vdd vss
 
 * HEADER
-XMhead vddi en_b vdd vdd sg13_lv_pmos w=55u l=0.13u ng=14 ad=9.35p as=10.7p pd=59.8u ps=68.3u $ drops 30 mV awake at tt
+XMhead vddi en_b vdd vdd sg13_lv_pmos w=70.71u l=0.13u ng=18 ad=12.0p as=13.4p pd=76.9u ps=85.4u $ drops 30 mV awake at tt
 
 * MAIN INVERTERS
-XMmain_np outp inp vss vss sg13_lv_nmos w=15u l=0.3u ng=6 ad=2.55p as=3.4p pd=17u ps=22.7u $ gm about 5 mS a side at tt sets the input noise
-XMmain_pp outp inp vddi vdd sg13_lv_pmos w=30u l=0.3u ng=6 ad=5.1p as=6.8p pd=32u ps=42.7u $ twice the NMOS puts the trip point near 0.52 V
-XMmain_nn outn inn vss vss sg13_lv_nmos w=15u l=0.3u ng=6 ad=2.55p as=3.4p pd=17u ps=22.7u $ matches the other side
-XMmain_pn outn inn vddi vdd sg13_lv_pmos w=30u l=0.3u ng=6 ad=5.1p as=6.8p pd=32u ps=42.7u $ matches the other side
+XMmain_np outp inp vss vss sg13_lv_nmos w=20u l=0.3u ng=8 ad=3.4p as=4.25p pd=22.7u ps=28.4u $ gm about 6.7 mS a side at tt keeps the input noise under 6 nV/rtHz at ss, 1.08 V, 85 C
+XMmain_pp outp inp vddi vdd sg13_lv_pmos w=40u l=0.3u ng=8 ad=6.8p as=8.5p pd=42.7u ps=53.4u $ twice the NMOS puts the trip point near 0.52 V
+XMmain_nn outn inn vss vss sg13_lv_nmos w=20u l=0.3u ng=8 ad=3.4p as=4.25p pd=22.7u ps=28.4u $ matches the other side
+XMmain_pn outn inn vddi vdd sg13_lv_pmos w=40u l=0.3u ng=8 ad=6.8p as=8.5p pd=42.7u ps=53.4u $ matches the other side
 
 * COMMON-MODE CONTROL
-XMself_np outp outp vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ with the cross pair gives 12 dB
+XMself_np outp outp vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ with the cross pair sets the stage gain, 14.5 dB at tt
 XMself_pp outp outp vddi vdd sg13_lv_pmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u $ same ratio as the main inverter
 XMself_nn outn outn vss vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches the other side
 XMself_pn outn outn vddi vdd sg13_lv_pmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u $ same ratio as the main inverter

@@ -11,9 +11,9 @@ import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
 # Width, length and fingers in um, the same as design/stage1.spice. Each main inverter is drawn
 # as one single-finger unit per finger, so that the two sides can be interleaved.
 SIZES = {
-    "head": (55.0, 0.13, 14),
-    "main_n": (15.0, 0.3, 6),
-    "main_p": (30.0, 0.3, 6),
+    "head": (70.71, 0.13, 18),
+    "main_n": (20.0, 0.3, 8),
+    "main_p": (40.0, 0.3, 8),
     "self_n": (4.0, 0.3, 1),
     "self_p": (8.0, 0.3, 1),
     "cross_n": (1.35, 0.3, 1),
