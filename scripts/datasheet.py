@@ -176,10 +176,10 @@ def plot_noise(spec, path):
 
 
 def plot_detector(spec, path):
-    data = read_wrdata(spec / "model" / "tt" / "detector_rise.dat", ("amplitude_mv", "transistor_mv", "model_mv"))
+    data = read_wrdata(spec / "model" / "tt" / "detector_rise.dat", ("strip_amplitude_mv", "transistor_rise_mv", "model_rise_mv"))
     figure, axes = _figure()
-    axes.loglog(data["amplitude_mv"], data["transistor_mv"], "o", label="transistors")
-    axes.loglog(data["amplitude_mv"], data["model_mv"], "-", label="model")
+    axes.loglog(data["strip_amplitude_mv"], data["transistor_rise_mv"], "o", label="transistors")
+    axes.loglog(data["strip_amplitude_mv"], data["model_rise_mv"], "-", label="model")
     axes.axhline(3, color="black", linestyle="--", linewidth=0.8)
     axes.set_xlabel("input amplitude (mV peak)")
     axes.set_ylabel("detector rise (mV)")
