@@ -178,6 +178,77 @@ Common mode while awake
     the strip is awake, as the ports table says, and a step at enable is the only one the strip
     tolerates.
 
+Runt pulse on rel at reset
+    The sequencer's gate-level run in its testbench read two failures where the RTL read none:
+    rel rose for about 3 ns after a reset asserted between 95 and 100 ns of a slot. rel was
+    rel_set and not rel_cut, and the reset cleared both flops at once. If rel_cut cleared first,
+    rel pulsed, and in the kit netlist the nor2b that formed it made that order likely. Fix: the
+    falling-edge flop became rel_allow, which resets low and is low from 95 to 105 ns, and rel is
+    rel_set and rel_allow. In reset both inputs can only fall, and the slot timing is the same.
+    On transistors the old gating gave rel a bump of 41 to 57 mV at the three corners and the new
+    one 1.9 to 2.7 mV (reset bench, kit-cell sequencer reset 97 ns into a slot), so the zero-delay
+    run overstated the old runt, which stayed far below any threshold.
+
+Kit cell models in Icarus
+    Icarus 13 refuses the kit's Verilog cell models at their 68 edge-sensitive ifnone specify
+    paths. Every one of them has zero delay and Icarus ignores specify paths without -gspecify, so
+    the sequencer testbench compiles a run-time copy without them. Its gate-level runs check
+    function, not timing.
+
+Clock tree of the upper digit
+    Three things stopped the stock flow on the sequencer. A set_max_fanout of 8 in the SDC crashed
+    the clock tree step, so the SDC leaves the fanout to the Liberty limit, which is also 8. The
+    tree builder cloned the inverter that clocks the upper digit and deleted the original, which
+    left digit_clk on a deleted pin and crashed the same step, so a pre-tree hook moves the clock
+    to low[3] while the tree is built and a post-tree hook reads the SDC again, which puts
+    digit_clk on the clones. Global routing then put a buffer on low[3], so the SDC's search for
+    the inverter walks through buffers. The closing notes' track and layer settings made detailed
+    routing slower here (56 s against 24 s, one run each, both clean), so the platform defaults
+    stay.
+
+Hold repair for the divided clock
+    With both corners loaded, the flow gives digit_clk the slow corner's latency at the fast one
+    as well, and repairs hold misses that do not exist with the fast corner alone (high[1]/D read
+    -0.48 ns with both corners and +0.16 ns with the fast corner alone). It inserted about 21
+    delay cells. They cost area only, because the paths they sit on have more than 95 ns of setup
+    slack. The flow's own report is kept for information, and the slack figures come from one
+    corner at a time.
+
+Model detector rise
+    The model's detector rise first read 18% low (11.1 against 13.5 mV at 1 mV). The held value
+    depends on the phase of the 100 MHz ripple when rel opens, and the model's rectifier saw the
+    burst at another phase than the transistor sweep. Fix: the law is fitted at the measured
+    phase, and the model burst reaches the model's rectifier at that phase.
+
+Model runs
+    OpenVAF refuses a parameter named edge, a keyword of the language (renamed control_width). The
+    Icarus co-simulation inside ngspice cannot be restarted after a reset, so each packet tone has
+    its own ngspice run. ngspice exits 0 after ignoring a malformed line, so the model bench fails
+    on any warning. With the wider stage1 the direct Newton step of the chain's operating point met
+    a singular matrix on the nodes between the drawn Rf segments, from which ngspice recovered by
+    gmin stepping. The model's transistor decks now go to gmin stepping at once.
+
+Model fault
+    The planted fault for the model had to be a slip that the model's structure cannot follow.
+    Candidates were fitted by a scratch copy of the fit: 5 pF on both stage3 outputs (0.4 to
+    0.55 dB of model error), 0.5 pF on one side (under 0.6 dB), one side of Cc2 at 0.1 pF (0.7 to
+    0.9 dB), a 6 kohm stage3 feedback resistor (0.4 to 1.8 dB, depending on the fit band) and
+    swapped stage3 precharge gates (17 dB, but only because the fit collapses). The one kept is a
+    5 pF wire load on one stage3 output (5p typed for 5f), which breaks the model's assumption that
+    both halves of a stage are alike and reads 4.4 dB.
+
+Noise at ss, 1.08 V, 85 C
+    The input noise at this crossed corner read 6.40 nV/rtHz, with 69% from stage1. Main
+    inverters a third wider (20 and 40 um, 8 fingers) read 5.84 nV/rtHz on the schematic with the
+    control inverters scaled too, and 5.25 with them kept, because stage1's gain then rises from
+    12 to 14.5 dB and hides more of stage2 (``signoff sim scripts/crossed_corners.toml noise
+    --corner ss_low_hot --schematic``). With the header kept at 14 fingers, the extracted strip
+    started in 20.5 ns at slow_cold: the 26 MHz envelope stayed 0.95 dB low from 14 to 21 ns,
+    because the header dropped more under the larger current. A header of 18 fingers brought the
+    drop back to 29 mV at tt and start-up to 13.7 ns at slow_cold. Seven fingers with the old header
+    also started in 13.8 ns, but read 5.82 nV/rtHz, too close to the limit. The extracted strip then read
+    5.35 nV/rtHz at this corner, and the average current at tt rose from 182 to 198 uA.
+
 Crossed corners
 ---------------
 

@@ -119,8 +119,8 @@ These cases were found by reading the plan and the specification again.
      - run is a synchronous level. en rises on the first rising clock edge that samples run high,
        a started slot always completes, and the first three slots after power-up or a long idle
        are not valid, because the coupling charge must be restored.
-     - the sequencer RTL and its description in the README. Its testbench is pending
-       (sequencer_testbench).
+     - the sequencer's testbench (run falling and rising at each of the 100 cycles of a slot, on
+       the RTL and the gate netlist), logic_bench row
 
 Review of the first cut's changes
 ---------------------------------
@@ -173,8 +173,11 @@ plan worked cases through them by hand.
      - The upper counter is clocked by the low counter's most significant bit, a data net that the
        stock SDC does not declare, so its paths to en, pre and rel go untimed.
      - risk
-     - Open until the flow exists. Its SDC must declare a generated clock on that bit.
-     - pending row sequencer_flow
+     - The SDC declares digit_clk, divided by 10 from clk, on the inverter that synthesis places
+       after low[3], and the clock gate's hold is timed at the fast corner. Routed, the sequencer
+       has 0.41 ns of worst slack at the slow corner and 0.15 ns at the fast one with a 5%
+       derate (flow bench).
+     - flow bench, flow_slack_slow and flow_slack_fast rows
 
 Review of the first cut
 -----------------------
@@ -294,3 +297,48 @@ plan worked cases through them by hand.
      - wrong figure (plan)
      - The measured times are given in the README. CI runs the corners in parallel.
      - CI run time
+
+Review of the fourth plan
+-------------------------
+
+The plan was changed in four places: stage1's main inverters a third wider with a wider header,
+rel formed from a falling-edge flop that resets low, the sequencer's testbench and its run through
+the stock OpenROAD flow, and the Verilog-A model with its fit and planted fault. A reviewer who had
+only the specification and the changed plan worked cases through them by hand and with a proxy
+of stage1 in ngspice. No fault was shown in the stage1 sizes (the proxy gave 14.4 dB of stage1
+gain, a 29 mV header drop and about 5.2 nV/rtHz at ss, 1.08 V, 85 C) or in the rel gating.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - what was done
+     - covered by
+   * - G1
+     - The model is fitted from the faulted chain's own .ac, so it could learn the planted 5 pF
+       load. A proxy stage with 5 pF on one output, fitted with one pole over 26 to 74 MHz, left
+       only 0.2 to 0.35 dB at 50 MHz, under the 1 dB that the fault must pass.
+     - risk
+     - Not changed, because the fit is not the one the proxy assumed. Each stage is fitted in place
+       (loaded by its real next stage) with one pole from 1 MHz to 1 GHz, and a stage whose
+       halves differ has two poles in its differential response. The model bench on the patched
+       copy read 4.43 dB (transistors 31.4 dB, model 35.9 dB), and signoff's fault run repeats
+       it in CI.
+     - model bench, fault on model_gain
+   * - G2
+     - A testbench that samples the outputs only at clock edges, on a zero-delay gate netlist,
+       cannot see the runt on rel that the new gating removes.
+     - risk
+     - Not changed. The testbench also counts every output edge between checks and requires each
+       edge within 1 ns of a clock edge or with rst_n falling. With the old rel gating its
+       gate-level run read two failures at a reset 98 ns into a slot, and none with the new one.
+       The proposed fault (rel_allow resetting high) brings the same runt back at a reset between
+       95 and 100 ns, but whether a zero-delay run shows it depends on the simulator's event
+       order, so it was not planted. The planted logic fault stays rel taken on the wrong clock
+       edge. A reset bench was added instead, which resets the kit-cell sequencer 97 ns into a
+       slot at every corner. rel then peaks at 1.9 to 2.7 mV, and at 41 to 57 mV with the old
+       gating.
+     - seq bench, logic_bench row, reset bench and its reset_runt row
