@@ -6,7 +6,7 @@ KLAYOUT ?= klayout
 
 include syn/Makefile.inc
 
-.PHONY: all build layout sim seq flow test pytest signoff pending ppm-worst-offset crossed-corners datasheet clean
+.PHONY: all build layout sim seq flow model test pytest signoff pending ppm-worst-offset crossed-corners datasheet clean
 
 all: build
 
@@ -33,6 +33,10 @@ seq: build/syn/sequencer.v
 # The sequencer through ORFS, then its violations and its slack at the slow and fast corners
 flow:
 	$(PYTHON) flow/run.py --work build/flow
+
+# The model bench at tt, which leaves the fitted card and the compiled model in build/model/spec/model/tt/
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
 
 pytest:
 	$(PYTHON) -m pytest -q tests
