@@ -253,25 +253,25 @@ Crossed corners
 ---------------
 
 ``make crossed-corners`` ran the ac, noise, stability, startup, ppm and overload benches once at
-five crossings of the specification's ranges, on the design of the CI run of 2026-12-20, and
-recorded them in ``doc/runs/crossed_corners.txt``. The locked corners are unchanged.
+five crossings of the specification's ranges, with stage1 extracted, on the design of commit
+588256c (main inverters of 8 fingers), and recorded them in ``doc/runs/crossed_corners.txt``.
+The locked corners are unchanged.
 
 =================  ========  ========  ==========  ==========  ==========  ========  ============
 corner             gain dB   startup   noise       rise 26     rise 74     latch dB  overload
                              ns        nV/rtHz     mV          mV                    margin mV
 =================  ========  ========  ==========  ==========  ==========  ========  ============
-ss 1.08 V 85 C     38.3      13.8      **6.40**    12.7        5.5         13.1      5.0
-ff 1.08 V 85 C     39.4      12.6      5.26        10.5        7.6         13.1      7.3
-ff 1.32 V -20 C    41.6      11.6      3.48        17.1        15.5        13.0      14.8
-ss, fast passives  38.1      13.7      5.53        14.9        7.1         13.1      6.1
-ff, slow passives  40.8      11.9      4.54        13.1        10.2        13.1      7.9
+ss 1.08 V 85 C     40.1      13.8      5.35        17.5        8.0         13.5      7.1
+ff 1.08 V 85 C     41.1      12.5      4.44        14.9        10.9        13.6      10.6
+ff 1.32 V -20 C    43.3      11.6      2.94        23.7        21.7        13.5      20.8
+ss, fast passives  39.9      13.4      4.63        21.0        10.3        13.5      8.7
+ff, slow passives  42.5      11.9      3.82        18.6        14.5        13.6      12.2
 =================  ========  ========  ==========  ==========  ==========  ========  ============
 
-Every block works at every crossing and no symbol is decoded wrongly. The noise at ss, 1.08 V,
-85 C misses its 6 nV/rtHz limit, because stage1's gm falls with both the low supply and the heat.
-It stands as a listed item in ``signoff/pending``. About 30% more stage1 gm, which costs about
-16 uA of average current, is the fix to try. The overload margin there is the lowest (5.0 mV,
-pulse slot first).
+Every row holds at every crossing and no symbol is decoded wrongly. The noise at ss, 1.08 V, 85 C
+read 6.40 nV/rtHz with the earlier stage1 of 6 fingers, and the wider stage1 brought it to
+5.35 nV/rtHz (design failures above). The overload margin is lowest there (7.1 mV, pulse slot
+first).
 
 Open items
 ----------
