@@ -97,10 +97,11 @@ These cases were found by reading the plan and the specification again.
        at tt (26 MHz, 24 mV, 70 mV) gave a held rise of 2.83 to 6.50 mV over four IF phases
        against 5.36 mV without offset. The case holds.
      - blocks detection
-     - Held for the plan, covered by margin here. The strip has 39 to 41 dB, so 1 mV gives about
-       100 mV at the rectifier and 3 sigma of offset is about 11 mV. ppm with the worst of 30 seeds
-       (-7.7 mV) at four IF phases read a lowest rise of 9.8 mV at tt, 5.6 mV at slow_cold and
-       7.4 mV at fast_hot (``make ppm-worst-offset``, 2026-12-20, extracted stage1). The replica
+     - Held for the plan, covered by margin here. The strip has 40.6 to 42.6 dB, so 1 mV gives
+       about 110 mV at the rectifier and 3 sigma of offset is about 11 mV. ppm with the worst of
+       30 seeds (7.4 mV) at four IF phases read a lowest rise of 14.1 mV at tt, 8.9 mV at slow_cold
+       and 11.0 mV at fast_hot (``make ppm-worst-offset`` on the wider stage1, 2026-12-20,
+       extracted stage1). The replica
        low-pass added for E1 also tracks a slow offset. At the permitted 50 mV the case would
        hold.
      - ``make ppm-worst-offset``, recorded in doc/runs/ppm_worst_offset.txt
