@@ -168,15 +168,15 @@ Stage1 input droop in sleep
     detection. No change was made.
 
 Common mode while awake
-    The awake chain amplifies an input common-mode signal by 18.6 to 21.6 dB and the supply by
-    11.4 to 14.4 dB at 50 MHz over the three corners (ac bench, CI run of 2026-12-20). det and
+    The awake chain amplifies an input common-mode signal by 20.6 to 23.7 dB and the supply by
+    13.1 to 16.3 dB at 50 MHz over the three corners (ac bench, CI run of commit 908eab2). det and
     det_ref follow a slow common-mode change together, but a fast one does not. A scratch copy of
-    the ppm deck with a 20 mV common-mode step 40 ns into each empty slot moved the rises at tt
-    from 16.7 to 6.1 mV (26 MHz) and from 12.1 to 1.2 mV (74 MHz), and at slow_cold from 18.8 to
-    27.9 mV and from 7.7 to 12.4 mV. No symbol was decoded wrongly, but the 74 MHz rise at tt fell
-    below the 3 mV that detection needs. The mixer's common mode must therefore stay settled while
-    the strip is awake, as the ports table says, and a step at enable is the only one the strip
-    tolerates.
+    the ppm deck with a 20 mV common-mode step 40 ns into each empty slot, run with the earlier
+    stage1 of 6 fingers, moved the rises at tt from 16.7 to 6.1 mV (26 MHz) and from 12.1 to
+    1.2 mV (74 MHz), and at slow_cold from 18.8 to 27.9 mV and from 7.7 to 12.4 mV. No symbol was
+    decoded wrongly, but the 74 MHz rise at tt fell below the 3 mV that detection needs. The
+    mixer's common mode must therefore stay settled while the strip is awake, as the datasheet's
+    ports table says, and a step at enable is the only one the strip tolerates.
 
 Runt pulse on rel at reset
     The sequencer's gate-level run in its testbench read two failures where the RTL read none:

@@ -34,7 +34,60 @@ model (`model/ifchain.va`) is fitted at each corner from block runs of the trans
 
 ## Results
 
-RESULTS
+The figures below come from `make test` as `.ci/run` ran it on a clean clone of commit 908eab2
+on 2026-12-20 (16 minutes on 8 cores, of which the spec check took 733 s). Both configurations
+signed off: `signoff/ifchain.toml` and `signoff/stage1.toml` each ended with SIGNOFF PASS. stage1
+is simulated from its extracted layout (capacitance only) and every other block from its schematic
+with junction areas and estimated wire loads. signoff's own table labels the chain figures
+"schematic", because most blocks are, while the run decks' cell netlists hold Magic's extraction
+of stage1. The datasheet's table is generated from the same run.
+
+| row | limit | tt | slow_cold | fast_hot | source |
+| --- | --- | --- | --- | --- | --- |
+| gain, 26 to 74 MHz, from the source EMF to the rectifier input | at least 34 dB | 42.6 dB | 40.6 dB | 41.7 dB | stage1 extracted |
+| start-up, slot 3, worst of 26, 50 and 74 MHz | at most 20 ns | 12.1 ns | 13.7 ns | 11.9 ns | stage1 extracted |
+| input noise, 26 to 74 MHz (.noise estimate, awake) | at most 6 nV/rtHz | 3.82 | 4.52 | 3.93 | stage1 extracted |
+| offset at the rectifier input, 3 sigma of 30 samples | within 50 mV | -10.2 to 10.7 mV | | | stage1 extracted |
+| detection, 1 mV at 26 MHz | at least 3 mV | 23.6 mV | 25.0 mV | 15.0 mV | stage1 extracted |
+| detection, 1 mV at 74 MHz | at least 3 mV | 17.3 mV | 11.3 mV | 12.6 mV | stage1 extracted |
+| PPM symbols decoded wrongly | 0 | 0 | 0 | 0 | stage1 extracted |
+| average supply current, sequencer included | at most 220 uA | 202 uA | | | stage1 extracted |
+| latch margin, worst stage | at least 6 dB | 13.5 dB | 13.4 dB | 13.8 dB | stage1 extracted |
+| model against transistors, gain at 50 MHz | at most 1 dB | 0.17 dB | | | model |
+| sequencer testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL and gates, Icarus |
+| sequencer routing and DRC violations | 0 | 0 | | | OpenROAD flow |
+| sequencer worst slack, slow and fast corners, 5% derate | at least 0 ns | 0.41 ns (slow), 0.15 ns (fast) | | | OpenROAD flow |
+| symbols decoded wrongly after a saturating pulse (project row) | 0 | 0 | 0 | 0 | stage1 extracted |
+| rel after a reset 97 ns into a slot (project row) | at most 100 mV | 2.4 mV | 1.9 mV | 2.7 mV | kit-cell sequencer |
+| start-up at tt (stretch) | at most 10 ns | 12.1 ns, missed | | | stage1 extracted |
+| model noise against .noise (stretch) | at most 1 dB | 0.006 dB | | | model |
+| 64-slot packets at 300 uV, 26 and 74 MHz (stretch) | 0 errors | 0, 0 | | | model |
+
+`signoff run signoff/stage1.toml` in the same run gave zero DRC errors, an LVS match, 5903 um2 and
+a latch margin on the extracted stage1 of 13.54 dB at tt, 13.46 dB at slow_cold and 13.80 dB at
+fast_hot. The four planted faults were caught: swapped control inverters in stage2 (stability
+row), a 5 pF wire load on one stage3 output (model row), rel released on the rising clock edge
+(testbench row) and stage1's cross-coupled gates drawn to their own drains (LVS).
+
+Further figures printed by the same run:
+
+| figure | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| start-up at 26 / 50 / 74 MHz | 12.1 / 11.7 / 11.6 ns | 13.7 / 10.8 / 10.9 ns | 11.9 / 11.8 / 11.8 ns |
+| cold start, slot 1 | 56.1 ns | 100 (not settled) | 18.6 ns |
+| common-mode gain at 50 MHz (output over input common mode) | 22.4 dB | 23.7 dB | 20.6 dB |
+| supply gain at 50 MHz (output common mode over vdd) | 14.6 dB | 16.3 dB | 13.1 dB |
+| overload margin, empty slot first / pulse slot first | 18.7 / 16.1 mV | 9.8 / 9.9 mV | 13.4 / 11.9 mV |
+| stage1 input droop in sleep / left at the release | 1.5 / -0.07 mV | 0.9 / -0.14 mV | 23.0 / -0.08 mV |
+| stage1 share of the input noise | 73% | 71% | 71% |
+
+The startup bench is the longest of the transistor benches, at about 4 minutes a corner, because
+it runs seven 3-slot transients. The cold start is why the first three slots after power-up are
+not valid. A common-mode step of the mixer while the strip is awake is not tolerated (design
+notes). With the worst of the 30 mismatch seeds, ppm at four IF phases reads a lowest rise of
+14.1 mV at tt, 8.9 mV at slow_cold and 11.0 mV at fast_hot (`doc/runs/ppm_worst_offset.txt`).
+Every row holds at the five crossed corners of `doc/runs/crossed_corners.txt`. What is not met or
+not built yet is listed, with its reason, in `signoff/pending`, which `make test` prints.
 
 ## Other targets
 
