@@ -158,7 +158,12 @@ Release at 5 ns
     A startup run with the precharge released 5 ns after enable read 100 (not settled) at
     slow_cold, with the stage1 input 2.8 mV from its awake value at the release, and 20.7 ns at
     tt (``signoff sim ... startup --at release=5e-9``, with the Rf switch at the output end in
-    every stage). The release stays at 10 ns and the 10 ns stretch row stays missed.
+    every stage). On the wider stage1 the same run read 7.6 ns at tt and 62.4 ns at slow_cold,
+    where the stage1 input was still 0.68 mV from its awake value at the release. Releases at
+    7.5 ns and 6 ns read 9.4 ns and 8.0 ns at tt (``--at release=7.5e-9`` and ``6e-9``), but
+    the sequencer's clock offers only 5 ns (its falling edge) and 10 ns. The release stays at
+    10 ns and the 10 ns stretch row stays missed at 12.1 ns. A half-cycle precharge mode for
+    the corners where it settles is the way to meet it.
 
 Stage1 input droop in sleep
     The startup bench prints the droop of the stage1 input common mode over the sleep before
