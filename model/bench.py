@@ -84,9 +84,9 @@ def complex_vectors(data, *names):
 
 
 def at_frequency(freq, values, target):
-    log_freq = np.log10(freq)
-    return complex(np.interp(math.log10(target), log_freq, values.real),
-                   np.interp(math.log10(target), log_freq, values.imag))
+    """values interpolated on a log frequency axis at target, a frequency or an array of them."""
+    log_freq, log_target = np.log10(freq), np.log10(target)
+    return np.interp(log_target, log_freq, values.real) + 1j * np.interp(log_target, log_freq, values.imag)
 
 
 def tone_fit(t, values, freq, start, stop, reference=0.0):
@@ -122,7 +122,7 @@ def fit_chain(runner):
         card[f"transmission{coupling}"], card[f"corner{coupling}"] = fit_coupling(freq, ratio)
     card["det_level"] = op["det_level"]
     card["r_iref"] = op["iref_level"] / IREF
-    return card, op, freq, nodes["out5"]
+    return card, op, freq, nodes
 
 
 def fit_start(runner):
@@ -220,8 +220,7 @@ def model_noise(runner, fields, density, freq, model_out5):
     # The first microsecond carries the settling of the coupling corners
     settled = run["time"] >= 1e-6
     band_freq, output = band_density(run["time"][settled], run["vrect"][settled])
-    gain = np.abs(np.interp(np.log10(band_freq), np.log10(freq), model_out5.real)
-                  + 1j * np.interp(np.log10(band_freq), np.log10(freq), model_out5.imag))
+    gain = np.abs(at_frequency(freq, model_out5, band_freq))
     return float(np.sqrt(np.mean((output / gain) ** 2)))
 
 
@@ -274,10 +273,9 @@ def main():
     figures = []
     try:
         # TRANSISTOR BLOCKS
-        card, op, freq, chain_out5 = fit_chain(runner)
-        transistor = read_wrdata(work / "chain_ac.dat", ("frequency", "in5_re", "in5_im"))
-        in5 = complex_vectors(transistor, "in5")[0]
-        strip_gain = {"in5": abs(at_frequency(freq, in5, GAIN_MHZ * 1e6)),
+        card, op, freq, nodes = fit_chain(runner)
+        chain_out5 = nodes["out5"]
+        strip_gain = {"in5": abs(at_frequency(freq, nodes["in5"], GAIN_MHZ * 1e6)),
                       "out5": abs(at_frequency(freq, chain_out5, GAIN_MHZ * 1e6))}
         card["tau_start"] = fit_start(runner)
         rectifier_card, rect_amplitudes, rect_rises, rect_phase = fit_rectifier(runner, op, strip_gain)
