@@ -43,7 +43,7 @@ XL3 l3p l3n m3p m3n en en_b pre pre_b vdd 0 stage2
 XCa5p bias a5p cap_cmim w=32.7u l=32.7u
 XCa5n bias a5n cap_cmim w=32.7u l=32.7u
 X5 a5p a5n o5p o5n en en_b pre pre_b vdd 0 stage2
-XL5 o5p o5n tail tail_ref rel rel_b pre det det_ref vdd 0 rectifier
+XL5 o5p o5n tail tail_ref rel rel_b pre en en_b det det_ref vdd 0 rectifier
 XB5 iref en en_b tail tail_ref 0 bias_mirror
 Iref vdd iref 10u
 

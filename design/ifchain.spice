@@ -23,7 +23,7 @@ XCc4n out4n in5n cap_cmim w=32.7u l=32.7u $ matches XCc4p
 Xstage5 in5p in5n out5p out5n en_o en_b pre_o pre_b vdd vss stage2 $ lighter load than Cc2 puts on stage2, pole near 640 MHz at tt
 
 * DETECTOR
-Xrectifier out5p out5n tail tail_ref rel_o rel_b pre_o det det_ref vdd vss rectifier
+Xrectifier out5p out5n tail tail_ref rel_o rel_b pre_o en_o en_b det det_ref vdd vss rectifier
 Xbias iref en_o en_b tail tail_ref vss bias_mirror
 
 * WIRE LOAD

@@ -1,4 +1,4 @@
-.subckt rectifier inp inn tail tail_ref rel rel_b pre det det_ref vdd vss
+.subckt rectifier inp inn tail tail_ref rel rel_b pre en en_b det det_ref vdd vss
 
 * DETECTOR PAIR
 XMp vdd inp tail vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68e-06 ps=1.736e-05 $ weak inversion at 8 uA, about 20 fF on each gate
@@ -7,9 +7,15 @@ XMn vdd inn tail vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.
 * REPLICA LOW-PASS
 * Each replica gate follows its own input below the band. A slow differential offset then lifts
 * tail_ref as much as tail, which cancels the offset that a saturated slot leaves on the coupling
-* capacitors at slow_cold.
-XRcmp inp cmp vss rppd w=0.5u l=384u b=0 $ 200 kohm, light load on the fifth stage
-XRcmn inn cmn vss rppd w=0.5u l=384u b=0 $ 200 kohm, matches Rcmp
+* capacitors at slow_cold. The switches open in sleep, when the fifth stage's outputs collapse,
+* so the replica capacitors keep the awake level. They sit at the input end, so the resistor's own
+* capacitance also stays at that level.
+XMlp inp en lpp vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small against 200 kohm, little charge on 0.1 pF
+XMlp_b inp en_b lpp vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ conducts near mid-rail at slow_cold, cancels the NMOS charge
+XMln inn en lpn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches XMlp
+XMln_b inn en_b lpn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches XMlp_b
+XRcmp lpp cmp vss rppd w=0.5u l=384u b=0 $ 200 kohm, light load on the fifth stage
+XRcmn lpn cmn vss rppd w=0.5u l=384u b=0 $ 200 kohm, matches Rcmp
 XClp cmp vss cap_cmim w=8.2u l=8.2u $ 0.1 pF, with the gate a corner near 6.5 MHz keeps the 26 MHz band edge off the replica
 XCln cmn vss cap_cmim w=8.2u l=8.2u $ matches XClp
 

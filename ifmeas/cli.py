@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 from .files import MeasureError, read_noise_totals, read_values, read_wrdata
-from .measure import (Burst, band_min_db, noise_average, noise_shares, ppm_decode, slot_holds, startup_time,
-                      window_mean, worst)
+from .measure import (Burst, band_min_db, empty_level, noise_average, noise_shares, ppm_decode, slot_holds,
+                      startup_time, window_mean, worst)
 
 MISSED_STARTUP_NS = 100  # figure reported when the envelope or common mode misses the window
 
@@ -119,7 +119,9 @@ def run_ppm(args):
         holds = slot_holds(data["time"], data[args.enable_vector], args.slots, args.hold,
                            args.first_enable, args.period, args.tolerance)
     deltas, errors = ppm_decode(data["time"], data[args.vector], holds, args.symbols)
-    return [(name, delta * 1e3) for name, delta in zip(args.names, deltas)] + [("errors", errors)]
+    empty = empty_level(data["time"], data[args.vector], holds, args.symbols)
+    return ([(name, delta * 1e3) for name, delta in zip(args.names, deltas)]
+            + [("errors", errors), ("empty_mv", empty * 1e3)])
 
 
 def run_current(args):

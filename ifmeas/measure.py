@@ -194,7 +194,7 @@ def slot_holds(t, enable, slots, hold, first, period, tolerance):
     return [float(edges[slot - 1] + hold) for slot in slots]
 
 
-def ppm_decode(t, det_minus_ref, hold_times, symbols):
+def _held(t, det_minus_ref, hold_times, symbols):
     t, held_trace = _trace(t, det_minus_ref, "time", "detector")
     hold_times = _samples(hold_times, "hold times", minimum=1)
     symbols = list(symbols)
@@ -209,13 +209,24 @@ def ppm_decode(t, det_minus_ref, hold_times, symbols):
     if hold_times[0] < t[0] or hold_times[-1] > t[-1]:
         raise MeasureError(f"hold times leave the data from {t[0]:g} to {t[-1]:g} s")
 
-    held = np.interp(hold_times, t, held_trace)
+    return np.interp(hold_times, t, held_trace), symbols
+
+
+def ppm_decode(t, det_minus_ref, hold_times, symbols):
+    held, symbols = _held(t, det_minus_ref, hold_times, symbols)
     deltas = []
     for index, symbol in enumerate(symbols):
         first, second = held[2 * index], held[2 * index + 1]
         deltas.append(float(first - second if symbol == 0 else second - first))
     errors = sum(1 for delta in deltas if not delta > 0)
     return deltas, errors
+
+
+def empty_level(t, det_minus_ref, hold_times, symbols):
+    """Held value of the empty slot that lies furthest from zero, signed."""
+    held, symbols = _held(t, det_minus_ref, hold_times, symbols)
+    empty = [held[2 * index + 1 - symbol] for index, symbol in enumerate(symbols)]
+    return float(max(empty, key=abs))
 
 
 # CORNERS

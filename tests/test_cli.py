@@ -221,14 +221,15 @@ def test_ppm(tmp_path):
     write_ppm(tmp_path, [5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3])
     result = run(*ppm_args(tmp_path, "0,1"))
     assert figures(result) == {"delta_26_mv": pytest.approx(4.4), "delta_74_mv": pytest.approx(4.0),
-                               "errors": 0}
-    assert result.stdout.splitlines()[-1] == "errors = 0"
+                               "errors": 0, "empty_mv": pytest.approx(1.0)}
+    assert result.stdout.splitlines()[-1] == "empty_mv = 1"
 
 
 def test_ppm_errors_counted(tmp_path):
     write_ppm(tmp_path, [5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3])
     assert figures(run(*ppm_args(tmp_path, "1,1"))) == {"delta_26_mv": pytest.approx(-4.4),
-                                                         "delta_74_mv": pytest.approx(4.0), "errors": 1}
+                                                         "delta_74_mv": pytest.approx(4.0), "errors": 1,
+                                                         "empty_mv": pytest.approx(5.4)}
 
 
 @pytest.mark.parametrize("symbols", ["0", "0,2", "0,1,0", "a,b"])
@@ -250,7 +251,7 @@ def test_ppm_holds_from_enable_edges(tmp_path):
     result = run("ppm", "--dir", tmp_path, "--slots", "1,2,3,4", "--hold", "500e-9", "--first-enable", "65e-9",
                  "--symbols", "0,1", "--names", "delta_26_mv,delta_74_mv")
     assert figures(result) == {"delta_26_mv": pytest.approx(4.4), "delta_74_mv": pytest.approx(4.0),
-                               "errors": 0}
+                               "errors": 0, "empty_mv": pytest.approx(1.0)}
 
 
 def test_ppm_moved_enable_refused(tmp_path):

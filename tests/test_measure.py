@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ifmeas import (Burst, MeasureError, band_min_db, envelope, noise_average, ppm_decode, rising_edges,
+from ifmeas import (Burst, MeasureError, band_min_db, empty_level, envelope, noise_average, ppm_decode, rising_edges,
                     settle_time, slot_holds, startup_time, window_mean, worst)
 
 NS = 1e-9
@@ -348,6 +348,27 @@ def test_ppm_wrong_symbols_counted():
 def test_ppm_equal_slots_are_an_error():
     t, det = held_slots([2e-3, 2e-3, 0, 1e-3])
     assert ppm_decode(t, det, HOLDS, [0, 1]) == ([0.0, 1e-3], 1)
+
+
+def test_empty_level_furthest_from_zero_in_both_orders():
+    t, det = held_slots([5.4e-3, 1.0e-3, -2.5e-3, 4.6e-3])
+    assert empty_level(t, det, HOLDS, [0, 1]) == pytest.approx(-2.5e-3)
+    t, det = held_slots([-2.5e-3, 5.4e-3, 4.6e-3, 1.0e-3])
+    assert empty_level(t, det, HOLDS, [1, 0]) == pytest.approx(-2.5e-3)
+
+
+def test_empty_level_follows_the_symbols():
+    t, det = held_slots([5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3])
+    assert empty_level(t, det, HOLDS, [0, 1]) == pytest.approx(1.0e-3)
+    assert empty_level(t, det, HOLDS, [1, 0]) == pytest.approx(5.4e-3)
+
+
+def test_empty_level_refuses_garbled_input():
+    t, det = held_slots([5.4e-3, 1.0e-3, 0.6e-3, 4.6e-3])
+    with pytest.raises(MeasureError):
+        empty_level(t, det, HOLDS[:3], [0, 1])
+    with pytest.raises(MeasureError):
+        empty_level(t, det[:-1], HOLDS, [0, 1])
 
 
 def test_ppm_hold_between_samples_interpolated():

@@ -21,7 +21,7 @@ Rgp gate inp 1k
 Rgn gate inn 1k
 
 * DEVICE UNDER TEST
-Xrect inp inn tail tail_ref rel_o rel_b pre_o det det_ref vdd 0 rectifier
+Xrect inp inn tail tail_ref rel_o rel_b pre_o en_o en_b det det_ref vdd 0 rectifier
 Xbias iref en_o en_b tail tail_ref 0 bias_mirror
 Cdet det 0 0.3p
 Rdet det 0 250meg

@@ -32,7 +32,7 @@ XCc4n driven in5n cap_cmim w=32.7u l=32.7u
 Xstage5 in5p in5n out5p out5n en_o en_b pre_o pre_b vdd 0 stage2
 Cwire_out5p out5p 0 10f
 Cwire_out5n out5n 0 10f
-Xrect out5p out5n tail tail_ref rel_o rel_b pre_o det det_ref vdd 0 rectifier
+Xrect out5p out5n tail tail_ref rel_o rel_b pre_o en_o en_b det det_ref vdd 0 rectifier
 Xbias iref en_o en_b tail tail_ref 0 bias_mirror
 Cdet det 0 0.3p
 Rdet det 0 250meg
