@@ -1,0 +1,119 @@
+import os
+import sys
+
+import klayout.db as db
+
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+
+# CELL ROW
+# Instance, kit cell, input net, output net, in the order of design/control.spice. Each signal's
+# true and complement chains stand together, so their wires stay short and alike.
+ROW = [
+    ("en_t1", "inv_1", "en", "en_t"), ("en_t2", "inv_2", "en_t", "en_o"),
+    ("en_k1", "inv_1", "en_o", "en_b"), ("en_k2", "inv_1", "en_b", "en_o"),
+    ("en_c1", "inv_4", "en", "en_c1"), ("en_c2", "inv_8", "en_c1", "en_c2"), ("en_c3", "inv_16", "en_c2", "en_b"),
+    ("pre_t1", "inv_1", "pre", "pre_t"), ("pre_t2", "inv_2", "pre_t", "pre_o"),
+    ("pre_k1", "inv_1", "pre_o", "pre_b"), ("pre_k2", "inv_1", "pre_b", "pre_o"),
+    ("pre_c1", "inv_2", "pre", "pre_c1"), ("pre_c2", "inv_2", "pre_c1", "pre_c2"), ("pre_c3", "inv_2", "pre_c2", "pre_b"),
+    ("rel_t1", "inv_1", "rel", "rel_t"), ("rel_t2", "inv_1", "rel_t", "rel_o"),
+    ("rel_k1", "inv_1", "rel_o", "rel_b"), ("rel_k2", "inv_1", "rel_b", "rel_o"),
+    ("rel_c1", "inv_1", "rel", "rel_c1"), ("rel_c2", "inv_1", "rel_c1", "rel_c2"), ("rel_c3", "inv_1", "rel_c2", "rel_b"),
+]
+PORTS = ["en", "pre", "rel", "en_o", "en_b", "pre_o", "pre_b", "rel_o", "rel_b"]
+
+# LAYERS
+METAL1, METAL2, METAL3 = (8, 0), (10, 0), (30, 0)
+VIA1, VIA2 = (19, 0), (29, 0)
+PIN = {METAL1: (8, 2), METAL3: (30, 2)}
+TEXT = {METAL1: (8, 25), METAL3: (30, 25)}
+
+ROW_HEIGHT = 3.78
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.3
+VIA = 0.19
+
+
+def dbu(value):
+    return int(round(value * 200)) * 5
+
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("control")
+kit = db.Layout()
+kit.read(STDCELLS)
+layers = {}
+
+
+def shape(layer, x1, y1, x2, y2):
+    if layer not in layers:
+        layers[layer] = layout.layer(*layer)
+    top.shapes(layers[layer]).insert(db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
+
+
+def square(layer, x, y, size):
+    shape(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, net, x, y):
+    shape(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    if TEXT[layer] not in layers:
+        layers[TEXT[layer]] = layout.layer(*TEXT[layer])
+    top.shapes(layers[TEXT[layer]]).insert(db.Text(net, db.Trans(db.Point(dbu(x), dbu(y)))))
+
+
+def pins(cell):
+    """Centre of each signal pin's Metal1 shape, from the kit cell's pin labels."""
+    boxes = [s.bbox() for s in cell.shapes(kit.layer(8, 2)).each()]
+    found = {}
+    for text in cell.shapes(kit.layer(8, 25)).each():
+        point = text.text.trans.disp
+        box = next(b for b in boxes if b.contains(db.Point(point.x, point.y)))
+        found[text.text.string] = ((box.left + box.right) / 2 * kit.dbu, (box.bottom + box.top) / 2 * kit.dbu)
+    return found
+
+
+# TRACKS
+# One Metal3 track per net above the row. Ports take the lower tracks, so they leave the block
+# on the left without crossing the inner nets' vias.
+nets = PORTS + [net for _, _, a, y in ROW for net in (a, y) if net not in PORTS]
+nets = list(dict.fromkeys(nets))
+track_y = {net: ROW_HEIGHT + 0.9 + TRACK_PITCH * i for i, net in enumerate(nets)}
+
+# PLACEMENT AND PIN DROPS
+x = 0.0
+reach = {net: [] for net in nets}
+copied = {}
+for _, kind, input_net, output_net in ROW:
+    name = "sg13g2_" + kind
+    if name not in copied:
+        source = kit.cell(name)
+        target = layout.create_cell(name)
+        target.copy_tree(source)
+        copied[name] = (target, pins(source), source.bbox_per_layer(kit.layer(189, 4)).width() * kit.dbu)
+    target, cell_pins, width = copied[name]
+    top.insert(db.CellInstArray(target.cell_index(), db.Trans(db.Point(dbu(x), 0))))
+    for pin, net in (("A", input_net), ("Y", output_net)):
+        px, py = (round(value * 200) / 200 for value in (cell_pins[pin][0] + x, cell_pins[pin][1]))
+        square(VIA1, px, py, VIA)
+        shape(METAL2, px - 0.13, py - 0.2, px + 0.13, track_y[net] + 0.2)
+        square(VIA2, px, track_y[net], VIA)
+        reach[net].append(px)
+    x += width
+row_width = x
+
+for net, xs in reach.items():
+    start = -1.0 if net in PORTS else min(xs) - 0.25
+    shape(METAL3, start, track_y[net] - TRACK_WIDTH / 2, max(xs) + 0.25, track_y[net] + TRACK_WIDTH / 2)
+    if net in PORTS:
+        label(METAL3, net, start + 0.2, track_y[net])
+
+# SUPPLY RAILS
+shape(METAL1, -1.0, -0.22, row_width, 0.22)
+shape(METAL1, -1.0, ROW_HEIGHT - 0.22, row_width, ROW_HEIGHT + 0.22)
+label(METAL1, "vss", -0.8, 0)
+label(METAL1, "vdd", -0.8, ROW_HEIGHT)
+
+out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/control.gds"
+os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+layout.write(out)
