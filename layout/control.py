@@ -19,7 +19,8 @@ ROW = [
     ("rel_k1", "inv_1", "rel_o", "rel_b"), ("rel_k2", "inv_1", "rel_b", "rel_o"),
     ("rel_c1", "inv_1", "rel", "rel_c1"), ("rel_c2", "inv_1", "rel_c1", "rel_c2"), ("rel_c3", "inv_1", "rel_c2", "rel_b"),
 ]
-PORTS = ["en", "pre", "rel", "en_o", "en_b", "pre_o", "pre_b", "rel_o", "rel_b"]
+INPUTS = ["en", "pre", "rel"]
+PORTS = INPUTS + ["en_o", "en_b", "pre_o", "pre_b", "rel_o", "rel_b"]
 
 # LAYERS
 METAL1, METAL2, METAL3 = (8, 0), (10, 0), (30, 0)
@@ -28,7 +29,7 @@ PIN = {METAL1: (8, 2), METAL3: (30, 2)}
 TEXT = {METAL1: (8, 25), METAL3: (30, 25)}
 
 ROW_HEIGHT = 3.78
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.3
 VIA = 0.19
 
@@ -74,8 +75,8 @@ def pins(cell):
 
 
 # TRACKS
-# One Metal3 track per net above the row. Ports take the lower tracks, so they leave the block
-# on the left without crossing the inner nets' vias.
+# One Metal3 track per net above the row. Ports take the lower tracks, inputs leave the block on
+# the left and outputs on the right, without crossing the inner nets' vias.
 nets = PORTS + [net for _, _, a, y in ROW for net in (a, y) if net not in PORTS]
 nets = list(dict.fromkeys(nets))
 track_y = {net: ROW_HEIGHT + 0.9 + TRACK_PITCH * i for i, net in enumerate(nets)}
@@ -103,10 +104,11 @@ for _, kind, input_net, output_net in ROW:
 row_width = x
 
 for net, xs in reach.items():
-    start = -1.0 if net in PORTS else min(xs) - 0.25
-    shape(METAL3, start, track_y[net] - TRACK_WIDTH / 2, max(xs) + 0.25, track_y[net] + TRACK_WIDTH / 2)
+    start = -1.0 if net in INPUTS else min(xs) - 0.25
+    end = row_width + 0.5 if net in PORTS and net not in INPUTS else max(xs) + 0.25
+    shape(METAL3, start, track_y[net] - TRACK_WIDTH / 2, end, track_y[net] + TRACK_WIDTH / 2)
     if net in PORTS:
-        label(METAL3, net, start + 0.2, track_y[net])
+        label(METAL3, net, start + 0.2 if net in INPUTS else end - 0.2, track_y[net])
 
 # SUPPLY RAILS
 shape(METAL1, -1.0, -0.22, row_width, 0.22)
