@@ -13,12 +13,13 @@ all: build
 build: build/syn/sequencer.v build/syn/sequencer.spice build/syn/sequencer.vvp build/layout/stage1.gds
 
 # LAYOUT
-# doc/stage1_layout.png is generated here from the drawn GDS and committed.
-layout: build/layout/stage1.gds doc/stage1_layout.png
+# doc/stage1_layout.png is generated here from stage1's GDS and committed.
+STAGE_GDS := build/layout/stage1.gds build/layout/stage2.gds build/layout/stage3.gds
+layout: $(STAGE_GDS) doc/stage1_layout.png
 
-build/layout/stage1.gds: layout/stage1.py
+$(STAGE_GDS): build/layout/%.gds: layout/stage.py
 	mkdir -p build/layout
-	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/stage1.py $@
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/stage.py $* $@
 
 doc/stage1_layout.png: build/layout/stage1.gds layout/snapshot.py
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd width=600 -rd height=380

@@ -33,11 +33,4 @@ XMpre_pp outp pre_b inp vdd sg13_lv_pmos w=6u l=0.3u ng=1 ad=2.04p as=2.04p pd=1
 XMpre_nn outn pre inn vss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ matches the other side
 XMpre_pn outn pre_b inn vdd sg13_lv_pmos w=6u l=0.3u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u $ matches the other side
 
-* WIRE LOAD
-Cwire_outp outp vss 5f $ estimated wire load
-Cwire_outn outn vss 5f $ estimated wire load
-Cwire_inp inp vss 3f $ estimated wire load
-Cwire_inn inn vss 3f $ estimated wire load
-Cwire_vddi vddi vss 10f $ estimated wire load, virtual supply rail
-
 .ends stage3

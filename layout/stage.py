@@ -8,24 +8,60 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
 
 # DEVICE SIZES
-# Width, length and fingers in um, the same as design/stage1.spice. Each main inverter is drawn
-# as one single-finger unit per finger, so that the two sides can be interleaved.
-SIZES = {
-    "head": (70.71, 0.13, 18),
-    "main_n": (20.0, 0.3, 8),
-    "main_p": (40.0, 0.3, 8),
-    "self_n": (4.0, 0.3, 1),
-    "self_p": (8.0, 0.3, 1),
-    "cross_n": (1.35, 0.3, 1),
-    "cross_p": (2.7, 0.3, 1),
-    "fb_n": (0.5, 0.3, 1),
-    "fb_p": (0.5, 0.3, 1),
-    "pre_n": (7.5, 0.3, 1),
-    "pre_p": (15.0, 0.3, 1),
+# Width, length and fingers in um, the same as design/stageN.spice. Each main inverter is drawn
+# as one single-finger unit per finger, so that the two sides can be interleaved. Rf is width,
+# length and count of equal segments, and an even count puts both ends of the meander at its
+# foot. The feedback switch sits at the port named by switch, and Rf runs from the other one.
+STAGES = {
+    "stage1": {
+        "head": (70.71, 0.13, 18),
+        "main_n": (20.0, 0.3, 8),
+        "main_p": (40.0, 0.3, 8),
+        "self_n": (4.0, 0.3, 1),
+        "self_p": (8.0, 0.3, 1),
+        "cross_n": (1.35, 0.3, 1),
+        "cross_p": (2.7, 0.3, 1),
+        "fb_n": (0.5, 0.3, 1),
+        "fb_p": (0.5, 0.3, 1),
+        "pre_n": (7.5, 0.3, 1),
+        "pre_p": (15.0, 0.3, 1),
+        "rf": (0.5, 576.9, 20),
+        "switch": "out",
+    },
+    "stage2": {
+        "head": (15.0, 0.13, 4),
+        "main_n": (4.0, 0.3, 2),
+        "main_p": (8.0, 0.3, 2),
+        "self_n": (1.8, 0.3, 1),
+        "self_p": (3.6, 0.3, 1),
+        "cross_n": (0.5, 0.3, 1),
+        "cross_p": (1.0, 0.3, 1),
+        "fb_n": (0.5, 0.3, 1),
+        "fb_p": (0.5, 0.3, 1),
+        "pre_n": (4.0, 0.3, 1),
+        "pre_p": (8.0, 0.3, 1),
+        "rf": (0.5, 769.2, 24),   # 32.05 um segments, no taller than the devices
+        "switch": "in",
+    },
+    "stage3": {
+        "head": (10.0, 0.13, 2),
+        "main_n": (2.5, 0.3, 1),
+        "main_p": (5.0, 0.3, 1),
+        "self_n": (1.1, 0.3, 1),
+        "self_p": (2.2, 0.3, 1),
+        "cross_n": (0.3, 0.3, 1),
+        "cross_p": (0.6, 0.3, 1),
+        "fb_n": (0.5, 0.3, 1),
+        "fb_p": (0.5, 0.3, 1),
+        "pre_n": (3.0, 0.3, 1),
+        "pre_p": (6.0, 0.3, 1),
+        "rf": (0.5, 1154.0, 36),  # 32.055 um segments on the 5 nm grid, 20 nm short in all
+        "switch": "in",
+    },
 }
-RF_LENGTH = 576.9   # rppd of each side, split into equal segments
-RF_WIDTH = 0.5
-RF_SEGMENTS = 20    # even, so that both ends of the chain lie at its foot
+STAGE = sys.argv[1]
+SIZES = STAGES[STAGE]
+RF_WIDTH, RF_LENGTH, RF_SEGMENTS = SIZES["rf"]
 
 # LAYERS
 ACTIV = (1, 0)
@@ -68,7 +104,7 @@ def dbu(value):
 
 layout = db.Layout()
 layout.dbu = 0.001
-top = layout.create_cell("stage1")
+top = layout.create_cell(STAGE)
 layers = {}
 
 
@@ -148,9 +184,10 @@ def transistor(model, w, l, ng, x, gate_edge, gate_up):
 def half(side):
     p, n = ("p", "n") if side < 0 else ("n", "p")
     own = {"out": "out" + p, "other": "out" + n, "in": "in" + p, "rf": "rf" + p}
+    switch = SIZES["switch"]
     return [
         ("pre", ("pre", own["in"], own["out"]), ("pre_b", own["in"], own["out"])),
-        ("fb", ("en", own["out"], own["rf"]), ("en_b", own["out"], own["rf"])),
+        ("fb", ("en", own[switch], own["rf"]), ("en_b", own[switch], own["rf"])),
         ("cross", (own["out"], "vss", own["other"]), (own["out"], "vddi", own["other"])),
         ("self", (own["out"], "vss", own["out"]), (own["out"], "vddi", own["out"])),
     ]
@@ -163,6 +200,7 @@ def mirrored(nets):
 
 dummy = (("vss", "vss", "vss"), ("vdd", "vdd", "vdd"))
 units = SIZES["main_n"][2]
+# With a single finger a side, as in stage3, the main pair can only be mirrored, not interleaved.
 pattern = (("p", "n", "n", "p") * units)[:2 * units]
 columns = [(kind, n, p) for kind, n, p in half(-1)]
 columns.append(("dummy",) + dummy)
@@ -269,7 +307,8 @@ shape(NWELL, x_side_tie - 0.6, p_foot - 0.6, x_last + 1.4 + 0.6, well_tie + 1.6)
 
 # FEEDBACK RESISTORS
 # Segments joined in a meander by Metal1 at their heads, so the chain starts and ends at the foot.
-segment = round(RF_LENGTH / RF_SEGMENTS, 3)
+segment = round(RF_LENGTH / RF_SEGMENTS * 200) / 200
+rf_end = "in" if SIZES["switch"] == "out" else "out"
 r_foot = lower.top + 1.0
 for side in (-1, 1):
     heads = []
@@ -281,7 +320,7 @@ for side in (-1, 1):
         y = r_foot + segment + 0.13 if j % 2 == 0 else r_foot - 0.43
         shape(METAL1, min(heads[j], heads[j + 1]) + 0.02, y, max(heads[j], heads[j + 1]) + RF_WIDTH - 0.02, y + 0.3)
     net = "p" if side < 0 else "n"
-    stub(heads[0] + RF_WIDTH / 2, r_foot - 0.3, lower, "in" + net, -1)
+    stub(heads[0] + RF_WIDTH / 2, r_foot - 0.3, lower, rf_end + net, -1)
     stub(heads[-1] + RF_WIDTH / 2, r_foot - 0.3, lower, "rf", -1)
 
 # TRACKS
@@ -291,7 +330,7 @@ x_switch = column_x[2]
 for side in (-1, 1):
     own, other = ("outp", "outn") if side < 0 else ("outn", "outp")
     lower.draw("rf", side * -x_outer, side * -x_switch)
-    lower.draw("in" + own[3:], side * (-x_resistor + 0.6), 0)
+    lower.draw(rf_end + own[3:], side * (-x_resistor + 0.6), 0)
     lower.draw(own, side * -x_track, 0)
     lower.draw(other, side * -x_track, 0)
     upper.draw("rf", side * -x_track, side * -x_switch)
@@ -325,6 +364,6 @@ for side, nets in ((-1, ("vss", "vdd", "en_b", "inp", "outp")), (1, ("inn", "out
 for net in ("en", "pre", "pre_b"):
     label(METAL2, net, x_track + 0.3, gate.tracks[net][0])
 
-out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/stage1.gds"
+out = sys.argv[2] if len(sys.argv) > 2 else f"build/layout/{STAGE}.gds"
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 layout.write(out)
