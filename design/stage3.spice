@@ -4,10 +4,10 @@
 XMhead vddi en_b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.7u ps=21.4u $ drops 31 mV awake at tt
 
 * MAIN INVERTERS
-XMmain_np outp inp vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ a sixth of stage1, its noise share is below 6%
-XMmain_pp outp inp vddi vdd sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u $ twice the NMOS puts the trip point near 0.52 V
-XMmain_nn outn inn vss vss sg13_lv_nmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ matches the other side
-XMmain_pn outn inn vddi vdd sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u $ matches the other side
+XMmain_np outp inp vss vss sg13_lv_nmos w=2.5u l=0.3u ng=2 ad=0.425p as=0.85p pd=3.18u ps=6.36u $ a sixth of stage1, its noise share is below 6%
+XMmain_pp outp inp vddi vdd sg13_lv_pmos w=5u l=0.3u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.4u $ twice the NMOS puts the trip point near 0.52 V
+XMmain_nn outn inn vss vss sg13_lv_nmos w=2.5u l=0.3u ng=2 ad=0.425p as=0.85p pd=3.18u ps=6.36u $ matches the other side
+XMmain_pn outn inn vddi vdd sg13_lv_pmos w=5u l=0.3u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.4u $ matches the other side
 
 * COMMON-MODE CONTROL
 XMself_np outp outp vss vss sg13_lv_nmos w=1.1u l=0.3u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u $ with the cross pair gives 8.5 dB

@@ -45,8 +45,8 @@ STAGES = {
     },
     "stage3": {
         "head": (10.0, 0.13, 2),
-        "main_n": (2.5, 0.3, 1),
-        "main_p": (5.0, 0.3, 1),
+        "main_n": (2.5, 0.3, 2),
+        "main_p": (5.0, 0.3, 2),
         "self_n": (1.1, 0.3, 1),
         "self_p": (2.2, 0.3, 1),
         "cross_n": (0.3, 0.3, 1),
@@ -55,7 +55,7 @@ STAGES = {
         "fb_p": (0.5, 0.3, 1),
         "pre_n": (3.0, 0.3, 1),
         "pre_p": (6.0, 0.3, 1),
-        "rf": (0.5, 1154.0, 36),  # 32.055 um segments on the 5 nm grid, 20 nm short in all
+        "rf": (0.5, 1154.0, 26),  # 44.385 and 44.38 um segments, keeps the cell as narrow as stage1
         "switch": "in",
     },
 }
@@ -200,7 +200,6 @@ def mirrored(nets):
 
 dummy = (("vss", "vss", "vss"), ("vdd", "vdd", "vdd"))
 units = SIZES["main_n"][2]
-# With a single finger a side, as in stage3, the main pair can only be mirrored, not interleaved.
 pattern = (("p", "n", "n", "p") * units)[:2 * units]
 columns = [(kind, n, p) for kind, n, p in half(-1)]
 columns.append(("dummy",) + dummy)
@@ -307,17 +306,21 @@ shape(NWELL, x_side_tie - 0.6, p_foot - 0.6, x_last + 1.4 + 0.6, well_tie + 1.6)
 
 # FEEDBACK RESISTORS
 # Segments joined in a meander by Metal1 at their heads, so the chain starts and ends at the foot.
-segment = round(RF_LENGTH / RF_SEGMENTS * 200) / 200
+# The 5 nm steps left over from an even split go to the first pairs of segments, so the meander
+# keeps the netlist's length and the two segments under one head link stay equal.
+pairs = RF_SEGMENTS // 2
+steps = round(RF_LENGTH * 100)
+segments = [(steps // pairs + (k < steps % pairs)) / 200 for k in range(pairs) for _ in range(2)]
 rf_end = "in" if SIZES["switch"] == "out" else "out"
 r_foot = lower.top + 1.0
 for side in (-1, 1):
     heads = []
     for j in range(RF_SEGMENTS):
         x = side * (-x_resistor + SEGMENT_PITCH * j) - (RF_WIDTH if side < 0 else 0)
-        place("rppd", {"w": f"{RF_WIDTH}u", "l": f"{segment}u", "b": 0}, x, r_foot)
+        place("rppd", {"w": f"{RF_WIDTH}u", "l": f"{segments[j]}u", "b": 0}, x, r_foot)
         heads.append(x)
     for j in range(RF_SEGMENTS - 1):
-        y = r_foot + segment + 0.13 if j % 2 == 0 else r_foot - 0.43
+        y = r_foot + segments[j] + 0.13 if j % 2 == 0 else r_foot - 0.43
         shape(METAL1, min(heads[j], heads[j + 1]) + 0.02, y, max(heads[j], heads[j + 1]) + RF_WIDTH - 0.02, y + 0.3)
     net = "p" if side < 0 else "n"
     stub(heads[0] + RF_WIDTH / 2, r_foot - 0.3, lower, rf_end + net, -1)
