@@ -10,22 +10,37 @@ include syn/Makefile.inc
 
 all: build
 
-build: build/syn/sequencer.v build/syn/sequencer.spice build/syn/sequencer.vvp build/layout/stage1.gds build/layout/bias_mirror.gds
+build: build/syn/sequencer.v build/syn/sequencer.spice build/syn/sequencer.vvp $(LEAF_GDS) $(STRIP)
 
 # LAYOUT
-# doc/stage1_layout.png is generated here from the drawn GDS and committed.
-layout: build/layout/stage1.gds build/layout/bias_mirror.gds doc/stage1_layout.png
+# The strip's LEF is written by Magic from its GDS. doc/stage1_layout.png and
+# doc/strip_layout.png are generated here and committed.
+STAGE_GDS := build/layout/stage1.gds build/layout/stage2.gds build/layout/stage3.gds
+CELL_GDS := build/layout/control.gds build/layout/rectifier.gds build/layout/bias_mirror.gds
+LEAF_GDS := $(STAGE_GDS) $(CELL_GDS)
+STRIP := build/layout/ifchain.gds build/layout/ifchain.lef
+layout: $(LEAF_GDS) $(STRIP) doc/stage1_layout.png doc/strip_layout.png
 
-build/layout/stage1.gds: layout/stage1.py
+$(STAGE_GDS): build/layout/%.gds: layout/stage.py
 	mkdir -p build/layout
-	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/stage1.py $@
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/stage.py $* $@
 
-build/layout/bias_mirror.gds: layout/bias_mirror.py
+$(CELL_GDS): build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
-	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/bias_mirror.py $@
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/$*.py $@
+
+build/layout/ifchain.gds: layout/ifchain.py $(LEAF_GDS)
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/ifchain.py build/layout $@
+
+build/layout/ifchain.lef: build/layout/ifchain.gds layout/lef.tcl
+	cd build/layout && PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/lef.tcl > lef.log 2>&1 || { cat lef.log; exit 1; }
+	test -s $@
 
 doc/stage1_layout.png: build/layout/stage1.gds layout/snapshot.py
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd width=600 -rd height=380
+
+doc/strip_layout.png: build/layout/ifchain.gds layout/snapshot.py
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd width=1200 -rd height=360
 
 sim: build
 	$(SIGNOFF) sim $(CONFIG) ppm --corner tt
