@@ -63,7 +63,8 @@ pytest:
 # Every configuration in signoff/, each whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	  $(PYTHON) scripts/bench_times.py build/signoff/ifchain/spec || status=1; exit $$status
 
 pending:
 	@echo "PENDING (signoff/pending)"

@@ -2,7 +2,6 @@ model fit: awake strip on transistors, operating point, .ac at every coupling no
 
 .include @header@
 .include @netlist@
-.include @root@/design/ifchain.spice
 
 * SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd}

@@ -7,7 +7,6 @@ model fit: a 50 MHz tone after a wake-up from sleep, against the strip held awak
 
 .include @header@
 .include @netlist@
-.include @root@/design/ifchain.spice
 
 * SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd}
