@@ -10,15 +10,20 @@ include syn/Makefile.inc
 
 all: build
 
-build: build/syn/sequencer.v build/syn/sequencer.spice build/syn/sequencer.vvp build/layout/stage1.gds
+build: build/syn/sequencer.v build/syn/sequencer.spice build/syn/sequencer.vvp build/layout/stage1.gds \
+       build/layout/rectifier.gds
 
 # LAYOUT
 # doc/stage1_layout.png is generated here from the drawn GDS and committed.
-layout: build/layout/stage1.gds doc/stage1_layout.png
+layout: build/layout/stage1.gds build/layout/rectifier.gds doc/stage1_layout.png
 
 build/layout/stage1.gds: layout/stage1.py
 	mkdir -p build/layout
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/stage1.py $@
+
+build/layout/rectifier.gds: layout/rectifier.py
+	mkdir -p build/layout
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/rectifier.py $@
 
 doc/stage1_layout.png: build/layout/stage1.gds layout/snapshot.py
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -r layout/snapshot.py -rd gds=$< -rd png=$@ -rd width=600 -rd height=380

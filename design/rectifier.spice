@@ -47,12 +47,4 @@ XC2r det_ref vss cap_cmim w=14.8u l=14.8u $ copy of XC2
 XSmid mid pre mid_ref vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ 1.2 to 1.8 kohm at slow_cold, about 1.5 ns against C1 and C1r
 XSdet det pre det_ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ 2.6 to 4 kohm at slow_cold, about 1.3 ns against C2 and the demodulator load
 
-* WIRE LOAD
-Cw_tail tail vss 5f $ estimated wire load
-Cw_tail_ref tail_ref vss 5f $ estimated wire load
-Cw_cmp cmp vss 3f $ estimated wire load
-Cw_cmn cmn vss 3f $ estimated wire load
-Cw_sw sw vss 2f $ estimated wire load
-Cw_sw_ref sw_ref vss 2f $ estimated wire load
-
 .ends rectifier
