@@ -11,9 +11,9 @@ LEAVES = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
 
 # LAYERS
 METAL1, METAL2, METAL3, METAL4, METAL5, TOP1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
-VIA1, VIA2, VIA3 = (19, 0), (29, 0), (49, 0)
-PIN = {METAL3: (30, 2), METAL4: (50, 2), METAL5: (67, 2)}
-TEXT = {METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25)}
+VIA1, VIA2, VIA3, VIA4 = (19, 0), (29, 0), (49, 0), (66, 0)
+PIN = {METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2), METAL5: (67, 2)}
+TEXT = {METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25)}
 VIA = 0.19
 
 # COUPLING CAPACITORS
@@ -79,33 +79,39 @@ def tap(x, y):
 sources = {}
 
 
+def source(name):
+    """A leaf's own layout, its cell copied into the strip, and its port labels in its own um."""
+    if name not in sources:
+        leaf = db.Layout()
+        leaf.read(os.path.join(LEAVES, f"{name}.gds"))
+        cell = layout.create_cell(name)
+        cell.copy_tree(leaf.top_cell())
+        ports = {}
+        for layer_index in leaf.layer_indexes():
+            if leaf.get_info(layer_index).datatype != 25:
+                continue
+            for text in leaf.top_cell().shapes(layer_index).each():
+                position = text.dtext.trans.disp
+                ports.setdefault(text.dtext.string, []).append(db.DPoint(position.x, position.y))
+        sources[name] = (cell, leaf.top_cell().dbbox(), ports)
+    return sources[name]
+
+
 class Leaf:
-    """A leaf cell's GDS placed in the strip, with its port labels moved along."""
+    """A leaf cell placed in the strip, with its port labels moved along."""
 
     def __init__(self, name, rotation, x, y):
-        if name not in sources:
-            source = db.Layout()
-            source.read(os.path.join(LEAVES, f"{name}.gds"))
-            cell = layout.create_cell(name)
-            cell.copy_tree(source.top_cell())
-            sources[name] = (source, cell)
-        source, cell = sources[name]
-        self.trans = db.DCplxTrans(1.0, rotation, False, x, y)
-        top.insert(db.DCellInstArray(cell.cell_index(), self.trans))
-        self.box = self.trans * source.top_cell().dbbox()
-        self.ports = {}
-        for layer_index in source.layer_indexes():
-            if source.get_info(layer_index).datatype != 25:
-                continue
-            for text in source.top_cell().shapes(layer_index).each():
-                point = self.trans * db.DPoint(text.dtext.trans.disp.x, text.dtext.trans.disp.y)
-                self.ports[text.dtext.string] = (point.x, point.y)
+        cell, box, ports = source(name)
+        trans = db.DCplxTrans(1.0, rotation, False, x, y)
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.box = trans * box
+        self.ports = {port: [trans * point for point in points] for port, points in ports.items()}
 
-    def x(self, port):
-        return self.ports[port][0]
+    def x(self, port, index=0):
+        return self.ports[port][index].x
 
-    def y(self, port):
-        return self.ports[port][1]
+    def y(self, port, index=0):
+        return self.ports[port][index].y
 
 
 def capacitor(side, x, y_inner, sign):
@@ -164,14 +170,113 @@ for (cap_name, side), cell_name in zip(CAPS, STAGE_CELLS):
     previous = stage
     x = stage.box.right + 0.5
 
-strip_right = x
+stage5 = stages[-1]
+
+# DETECTOR
+# The fifth stage's outputs drop beside the axis to the rectifier inputs. Between the two cells,
+# Metal5 risers lift each control line from its bus to a Metal4 track above the rectifier, whose
+# control ports face up. The bias mirror stands right of the rectifier, under the same tracks.
+x_drop = stage5.box.right + 1.0
+RISERS = ["en_o", "en_b", "rel_o", "rel_b", "pre_o", "vdd", "vss"]
+x_riser = {net: x_drop + 1.2 + 0.8 * i for i, net in enumerate(RISERS)}
+x_vss_down = x_drop + 1.2 + 0.8 * len(RISERS)
+x_rectifier = x_vss_down + 1.5
+_, _, rectifier_ports = source("rectifier")
+rectifier = Leaf("rectifier", 0, x_rectifier, -(rectifier_ports["inp"][0].y + rectifier_ports["inn"][0].y) / 2)
+
+TRACKS = RISERS + ["tail", "tail_ref"]
+track_y = {net: rectifier.box.top + 1.2 + 0.8 * i for i, net in enumerate(TRACKS)}
+bus_y = dict(SUPPLY, **{net: control.y(net) for net in ("en_o", "en_b", "pre_o", "pre_b", "rel_o", "rel_b")})
+
+_, bias_box, _ = source("bias_mirror")
+x_bias = rectifier.box.right + 6.0
+bias = Leaf("bias_mirror", 0, x_bias, rectifier.box.top - bias_box.height() - 0.5)
+strip_right = bias.box.right + 3.0
+
+
+def via4(x, y):
+    square(VIA4, x, y, VIA)
+
+
+def riser(x, y_from, y_to):
+    """Metal5 from a Metal4 line at y_from to one at y_to."""
+    via4(x, y_from)
+    via4(x, y_to)
+    shape(METAL5, x - 0.15, min(y_from, y_to) - 0.2, x + 0.15, max(y_from, y_to) + 0.2)
+
+
+def track(net, x1, x2):
+    y = track_y[net]
+    shape(METAL4, min(x1, x2) - 0.25, y - 0.2, max(x1, x2) + 0.25, y + 0.2)
+
+
+def drop(net, x, y_port):
+    """Metal3 from a track down (or up) to a port, ending on the port's own line."""
+    y = track_y[net]
+    square(VIA3, x, y, VIA)
+    shape(METAL3, x - 0.2, min(y, y_port) - 0.2, x + 0.2, max(y, y_port) + 0.2)
+
+
+def side_port(net, x_port, y_port, x_turn):
+    """Metal2 from a side port out to a Metal3 drop at x_turn."""
+    shape(METAL2, min(x_port, x_turn) - 0.2, y_port - 0.2, max(x_port, x_turn) + 0.2, y_port + 0.2)
+    square(VIA2, x_turn, y_port, VIA)
+    drop(net, x_turn, y_port)
+
+
+for polarity in ("p", "n"):
+    y_out = stage5.y("out" + polarity)
+    y_in = rectifier.y("in" + polarity)
+    shape(METAL3, stage5.x("out" + polarity), y_out - 0.2, x_drop + 0.2, y_out + 0.2)
+    shape(METAL3, x_drop - 0.2, min(y_in, y_out) - 0.2, x_drop + 0.2, max(y_in, y_out) + 0.2)
+    square(VIA2, x_drop, y_in, VIA)
+    shape(METAL2, x_drop - 0.2, y_in - 0.2, rectifier.x("in" + polarity), y_in + 0.2)
+
+for net in RISERS:
+    riser(x_riser[net], bus_y[net], track_y[net])
+
+# Rectifier ports on the top edge, and the vss port on the bottom edge fed from below.
+rectifier_nets = {"en": "en_o", "en_b": "en_b", "rel": "rel_o", "rel_b": "rel_b", "pre": "pre_o",
+                  "vdd": "vdd", "tail": "tail", "tail_ref": "tail_ref"}
+for port, net in rectifier_nets.items():
+    for index in range(len(rectifier.ports[port])):
+        drop(net, rectifier.x(port, index), rectifier.y(port, index))
+y_vss_low = rectifier.box.bottom - 1.0
+riser(x_vss_down, bus_y["vss"], y_vss_low)
+shape(METAL4, x_vss_down - 0.25, y_vss_low - 0.2, rectifier.x("vss") + 0.25, y_vss_low + 0.2)
+square(VIA3, rectifier.x("vss"), y_vss_low, VIA)
+shape(METAL3, rectifier.x("vss") - 0.2, y_vss_low - 0.2, rectifier.x("vss") + 0.2, rectifier.y("vss") + 0.2)
+
+# Bias mirror ports on its sides, tail and tail_ref brought back over it.
+bias_turns = {"en": ("en_o", 1.0), "en_b": ("en_b", 2.0), "vss": ("vss", 3.0), "iref": (None, 4.0)}
+for port, (net, offset) in bias_turns.items():
+    if net:
+        side_port(net, bias.x(port), bias.y(port), x_bias - offset)
+x_iref = x_bias - bias_turns["iref"][1]
+shape(METAL2, x_iref - 0.2, bias.y("iref") - 0.2, bias.x("iref") + 0.2, bias.y("iref") + 0.2)
+square(VIA2, x_iref, bias.y("iref"), VIA)
+shape(METAL3, x_iref - 0.2, bias.y("iref") - 0.2, x_iref + 0.2, stages[0].box.top)
+for port, offset in (("tail", 1.0), ("tail_ref", 2.0)):
+    side_port(port, bias.x(port), bias.y(port), bias.box.right + offset)
+
+for net in TRACKS:
+    ends = [x_riser.get(net, bias.box.right + 1.0 if net == "tail" else bias.box.right + 2.0)]
+    ends += [rectifier.x(port, index) for port, name in rectifier_nets.items() if name == net
+             for index in range(len(rectifier.ports[port]))]
+    ends += [x_bias - offset for name, offset in bias_turns.values() if name == net]
+    track(net, min(ends), max(ends))
+
+for polarity, net in (("p", "det"), ("n", "det_ref")):
+    y = rectifier.y(net)
+    shape(METAL2, rectifier.x(net) - 0.2, y - 0.2, strip_right, y + 0.2)
 
 # BUS LINES AND TAPS
+bus_end = x_vss_down + 0.3
 for net in ("en_o", "en_b", "pre_o", "pre_b", "rel_o", "rel_b"):
     y = control.y(net)
-    shape(METAL4, bus_start - 0.2, y - BUS_WIDTH / 2, strip_right, y + BUS_WIDTH / 2)
+    shape(METAL4, bus_start - 0.2, y - BUS_WIDTH / 2, bus_end, y + BUS_WIDTH / 2)
 for net, y in SUPPLY.items():
-    shape(METAL4, bus_start, y - SUPPLY_WIDTH / 2, strip_right, y + SUPPLY_WIDTH / 2)
+    shape(METAL4, bus_start, y - SUPPLY_WIDTH / 2, bus_end, y + SUPPLY_WIDTH / 2)
 for stage in stages:
     for port, net in (("en", "en_o"), ("en_b", "en_b"), ("pre", "pre_o"), ("pre_b", "pre_b")):
         tap(stage.x(port), control.y(net))
@@ -183,18 +288,22 @@ for stage in stages:
 
 # CONTROL SUPPLY
 # The block's rails run out to the right and rise to the supply buses past its last track.
-for net, x_riser in (("vss", control_right + 1.5), ("vdd", control_right + 2.2)):
+for net, x_rail_riser in (("vss", control_right + 1.5), ("vdd", control_right + 2.2)):
     y_rail = control.y(net)
-    shape(METAL1, control_right - 0.5, y_rail - 0.22, x_riser + 0.2, y_rail + 0.22)
-    square(VIA1, x_riser, y_rail, VIA)
-    shape(METAL2, x_riser - 0.15, y_rail - 0.2, x_riser + 0.15, SUPPLY[net] + 0.2 * (1 if SUPPLY[net] > y_rail else -1))
-    tap(x_riser, SUPPLY[net])
+    shape(METAL1, control_right - 0.5, y_rail - 0.22, x_rail_riser + 0.2, y_rail + 0.22)
+    square(VIA1, x_rail_riser, y_rail, VIA)
+    shape(METAL2, x_rail_riser - 0.15, y_rail - 0.2, x_rail_riser + 0.15,
+          SUPPLY[net] + 0.2 * (1 if SUPPLY[net] > y_rail else -1))
+    tap(x_rail_riser, SUPPLY[net])
 
 # PORTS
 for net in ("en", "pre", "rel"):
     label(METAL3, net, control.x(net), control.y(net))
 for net, y in SUPPLY.items():
-    label(METAL4, net, strip_right - 0.5, y)
+    label(METAL4, net, bus_end - 0.5, y)
+for net in ("det", "det_ref"):
+    label(METAL2, net, strip_right - 0.2, rectifier.y(net))
+label(METAL3, "iref", x_iref, stages[0].box.top - 0.2)
 
 out = sys.argv[2] if len(sys.argv) > 2 else "build/layout/ifchain.gds"
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
