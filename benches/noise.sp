@@ -18,6 +18,9 @@ Esn sn cm sig 0 -0.5
 Rsp sp inp 500 noisy=0
 Rsn sn inn 500 noisy=0
 
+* KLU breaks .noise, so this deck keeps the default solver
+.option sparse
+
 * DEVICE UNDER TEST
 .include $ROOT/design/ifchain.spice
 Xdut inp inn iref en pre rel det det_ref vdd 0 ifchain
