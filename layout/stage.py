@@ -62,6 +62,7 @@ STAGES = {
 STAGE = sys.argv[1]
 SIZES = STAGES[STAGE]
 RF_WIDTH, RF_LENGTH, RF_SEGMENTS = SIZES["rf"]
+rf_end = "in" if SIZES["switch"] == "out" else "out"
 
 # LAYERS
 ACTIV = (1, 0)
@@ -85,17 +86,23 @@ WIRE = 0.26         # Metal1 stubs and stripe extensions
 VIA = 0.19
 RISER_PITCH = 1.0
 SEGMENT_PITCH = 1.4
+TRACK_END = 0.3     # past the last via of a track
 
 # CHANNELS
-# Horizontal Metal2 tracks, listed upwards from the foot of each channel. Metal1 runs vertically
-# from the devices to the tracks and Metal3 risers join the channels at both sides. Each input
-# track has its own output on one side and the other input on the other, and the control and
-# feedback tracks lie next to supplies only. Otherwise a control edge couples into one input
-# alone, and a few femtofarads there give millivolts of differential step at the input.
-LOWER_TRACKS = [("vss", 0.6), ("rf", 0.4), ("vss", 0.4), ("outp", 0.4), ("inp", 0.4), ("inn", 0.4), ("outn", 0.4)]
-GATE_TRACKS = ["en", "pre", "vss", "inp", "outp", "outn", "inn", "vdd", "pre_b", "en_b"]
-UPPER_TRACKS = [("outp", 0.4), ("inp", 0.4), ("inn", 0.4), ("outn", 0.4), ("vdd", 0.6), ("rf", 0.4), ("vddi", 0.6), ("en_b", 0.4)]
-RISERS = {-1: ["vss", "vdd", "vddi", "en_b", "inp", "outp", "rfp"], 1: ["vss", "vdd", "vddi", "en_b", "inn", "outn", "rfn"]}
+# Horizontal Metal2 tracks, listed upwards from the foot of each channel. Two nets named on one
+# track take its two ends. Metal1 runs vertically from the devices to the tracks and Metal3 risers
+# join the channels at both sides. A supply track lies between an input and its output or the
+# other input, since the stage's gain multiplies the input-to-output coupling. Each input sees the
+# same neighbours as its twin, and the control and feedback tracks lie next to supplies only, so
+# a control edge couples into both inputs alike.
+LOWER_TRACKS = [("vss", 0.6), ("rfp rfn", 0.4), ("vss", 0.4), ("outp", 0.4), ("vss", 0.4), ("outn", 0.4),
+                ("vss", 0.4), ("inp inn", 0.4)]
+GATE_TRACKS = ["en", "pre", "vss", "inp", "vdd", "inn", "vss", "outp", "outn", "vdd", "pre_b", "en_b"]
+UPPER_TRACKS = [("inp inn", 0.4), ("vdd", 0.4), ("outp", 0.4), ("vdd", 0.4), ("outn", 0.4), ("vdd", 0.6),
+                ("rfp rfn", 0.4), ("vddi", 0.6), ("en_b", 0.4)]
+RISERS = {-1: ["inp", "vss", "outp", "vdd", "rfp", "vddi", "en_b"], 1: ["inn", "vss", "outn", "vdd", "rfn", "vddi", "en_b"]}
+TWINS = {"inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp", "rfp": "rfn", "rfn": "rfp"}
+SUPPLIES = ("vss", "vdd", "vddi")
 
 
 def dbu(value):
@@ -132,30 +139,48 @@ def label(layer, net, x, y):
 
 class Channel:
     def __init__(self, foot, tracks):
-        self.tracks = {}
         self.rows = []
+        self.spans = {}
         y = foot
-        for net, width in tracks:
-            self.tracks.setdefault(net, (y + width / 2, width / 2))
-            self.rows.append((net, y + width / 2, width / 2))
+        for nets, width in tracks:
+            self.rows.append((nets.split(), y + width / 2, width / 2))
             y += width + TRACK_SPACE
         self.top = y - TRACK_SPACE
 
-    def reach(self, net, direction):
-        # far edge of a track, seen from a stub arriving in that direction
-        centre, half = self.tracks[net]
-        return centre + direction * half
+    def centre(self, net):
+        return next(centre for nets, centre, _ in self.rows if net in nets)
 
-    def draw(self, net, x1, x2):
-        for name, centre, half in self.rows:
-            if name == net:
+    def reach(self, net, direction):
+        # far edge of the first track of the net that a stub meets in that direction
+        rows = [(centre, half) for nets, centre, half in self.rows if net in nets]
+        centre, half = rows[0] if direction > 0 else rows[-1]
+        return centre, centre + direction * half
+
+    def need(self, net, x):
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def extent(self, net, x_edge):
+        # A signal track spans its own vias and its twin's mirror image, so the halves stay alike.
+        if net not in TWINS:
+            return x_edge, -x_edge
+        own, twin = self.spans[net], self.spans[TWINS[net]]
+        return min(own[0], -twin[1]) - TRACK_END, max(own[1], -twin[0]) + TRACK_END
+
+    def draw(self, x_edge):
+        for nets, centre, half in self.rows:
+            ends = sorted(self.extent(net, x_edge) for net in nets)
+            if any(left[1] + TRACK_SPACE > right[0] for left, right in zip(ends, ends[1:])):
+                raise ValueError(f"{' and '.join(nets)} overlap on their shared track")
+            for x1, x2 in ends:
                 shape(METAL2, x1, centre - half, x2, centre + half)
 
 
 def stub(x, y_from, channel, net, direction):
-    y_to = channel.reach(net, direction)
+    centre, y_to = channel.reach(net, direction)
     shape(METAL1, x - WIRE / 2, y_from, x + WIRE / 2, y_to)
-    square(VIA1, x, channel.tracks[net][0], VIA)
+    square(VIA1, x, centre, VIA)
+    channel.need(net, x)
 
 
 def transistor(model, w, l, ng, x, gate_edge, gate_up):
@@ -180,13 +205,15 @@ def transistor(model, w, l, ng, x, gate_edge, gate_up):
 
 # COLUMNS
 # Each column holds an NMOS under a PMOS. The p-side devices stand left of the axis and their
-# n-side twins mirror them on the right. Nets are (gate, left stripe, right stripe).
+# n-side twins mirror them on the right. Nets are (gate, left stripe, right stripe). The precharge
+# switch turns its stripe on the feedback switch's node towards that switch, since an input stub
+# beside an output stripe there would add to the Miller capacitance.
 def half(side):
     p, n = ("p", "n") if side < 0 else ("n", "p")
     own = {"out": "out" + p, "other": "out" + n, "in": "in" + p, "rf": "rf" + p}
     switch = SIZES["switch"]
     return [
-        ("pre", ("pre", own["in"], own["out"]), ("pre_b", own["in"], own["out"])),
+        ("pre", ("pre", own[rf_end], own[switch]), ("pre_b", own[rf_end], own[switch])),
         ("fb", ("en", own[switch], own["rf"]), ("en_b", own[switch], own["rf"])),
         ("cross", (own["out"], "vss", own["other"]), (own["out"], "vddi", own["other"])),
         ("self", (own["out"], "vss", own["out"]), (own["out"], "vddi", own["out"])),
@@ -242,7 +269,7 @@ gate = Channel(n_top + 0.8, [(net, TRACK_WIDTH) for net in GATE_TRACKS])
 p_foot = gate.top + 0.8
 upper = Channel(p_foot + tall_p + 0.8, UPPER_TRACKS)
 head_w, head_l, head_ng = SIZES["head"]
-head_foot = upper.tracks["en_b"][0] + 0.33
+head_foot = upper.centre("en_b") + 0.33
 head_top = round((head_foot + head_w / head_ng) * 200) / 200
 head_drain = Channel(head_top + 0.6, [("vddi", 0.6)])
 well_tie = head_drain.top + 0.4
@@ -273,8 +300,7 @@ for x, (kind, n_nets, p_nets) in zip(column_x, columns):
         stub(centre, gate_edge + direction * 0.2, gate, gate_net, direction)
         channel = lower if gate_up else upper
         for stripe, net in zip(stripes, stripe_nets):
-            track = "rf" if net.startswith("rf") else net
-            stub(stripe, far_edge + direction * 0.2, channel, track, -direction)
+            stub(stripe, far_edge + direction * 0.2, channel, net, -direction)
 
 # The PMOS columns stand closer than the pSD space, so one implant covers the whole row.
 shape(PSD, x_first - 0.18, p_foot - 0.3, x_last + 0.18, p_foot + tall_p + 0.3)
@@ -287,18 +313,18 @@ stripes, centre, far_edge = transistor("sg13_lv_pmos", head_w, head_l, head_ng, 
 for i, stripe in enumerate(stripes):
     stub(stripe, far_edge - 0.2, supply if i % 2 == 0 else head_drain, "vdd" if i % 2 == 0 else "vddi", 1)
 for stripe in stripes[1:-1]:
-    square(VIA1, stripe, upper.tracks["en_b"][0], VIA)
+    square(VIA1, stripe, upper.centre("en_b"), VIA)
 
 # SUBSTRATE AND WELL TIES
 place("ptap1", {"w": f"{2 * -x_outer + 1.0:.3f}u", "l": f"{tie_height}u"}, x_outer - 0.5, 0)
 for side in (-1, 1):
     for i in range(int((x_risers - x_outer) / 0.7)):
-        square(VIA1, side * (x_outer + 0.5 + 0.7 * i), lower.tracks["vss"][0], VIA)
+        square(VIA1, side * (x_outer + 0.5 + 0.7 * i), lower.centre("vss"), VIA)
 well_width = x_last - x_first + 2 * 1.4
 place("ntap1", {"w": f"{well_width:.3f}u", "l": "1.0u"}, x_side_tie, well_tie)
 for x in [x_side_tie + 0.5 + 0.7 * i for i in range(int((well_width - 1.0) / 0.7) + 1)]:
     if abs(x) > -head_x + 0.4:
-        square(VIA1, x, supply.tracks["vdd"][0], VIA)
+        square(VIA1, x, supply.centre("vdd"), VIA)
 for x in (x_side_tie, x_last + 0.4):
     place("ntap1", {"w": "1.0u", "l": f"{tall_p}u"}, x, p_foot)
     stub(x + 0.5, p_foot + tall_p - 0.2, upper, "vdd", 1)
@@ -311,7 +337,6 @@ shape(NWELL, x_side_tie - 0.6, p_foot - 0.6, x_last + 1.4 + 0.6, well_tie + 1.6)
 pairs = RF_SEGMENTS // 2
 steps = round(RF_LENGTH * 100)
 segments = [(steps // pairs + (k < steps % pairs)) / 200 for k in range(pairs) for _ in range(2)]
-rf_end = "in" if SIZES["switch"] == "out" else "out"
 r_foot = lower.top + 1.0
 for side in (-1, 1):
     heads = []
@@ -322,50 +347,47 @@ for side in (-1, 1):
     for j in range(RF_SEGMENTS - 1):
         y = r_foot + segments[j] + 0.13 if j % 2 == 0 else r_foot - 0.43
         shape(METAL1, min(heads[j], heads[j + 1]) + 0.02, y, max(heads[j], heads[j + 1]) + RF_WIDTH - 0.02, y + 0.3)
-    net = "p" if side < 0 else "n"
-    stub(heads[0] + RF_WIDTH / 2, r_foot - 0.3, lower, rf_end + net, -1)
-    stub(heads[-1] + RF_WIDTH / 2, r_foot - 0.3, lower, "rf", -1)
-
-# TRACKS
-# Each track runs only as far as its last stub or riser, to keep the outputs and inputs light.
-x_track = riser_x(-1, len(RISERS[-1]) - 1) - 0.4
-x_switch = column_x[2]
-for side in (-1, 1):
-    own, other = ("outp", "outn") if side < 0 else ("outn", "outp")
-    lower.draw("rf", side * -x_outer, side * -x_switch)
-    lower.draw(rf_end + own[3:], side * (-x_resistor + 0.6), 0)
-    lower.draw(own, side * -x_track, 0)
-    lower.draw(other, side * -x_track, 0)
-    upper.draw("rf", side * -x_track, side * -x_switch)
-for net in ("vss", "inp", "inn"):
-    lower.draw(net, x_outer if net == "vss" else x_track, -x_outer if net == "vss" else -x_track)
-for net in gate.tracks:
-    gate.draw(net, x_track, -x_track)
-for net in upper.tracks:
-    if net != "rf":
-        upper.draw(net, x_track, -x_track)
-head_drain.draw("vddi", x_track, -x_track)
-supply.draw("vdd", x_track, -x_track)
+    polarity = "p" if side < 0 else "n"
+    stub(heads[0] + RF_WIDTH / 2, r_foot - 0.3, lower, rf_end + polarity, -1)
+    stub(heads[-1] + RF_WIDTH / 2, r_foot - 0.3, lower, "rf" + polarity, -1)
 
 # RISERS
+# A supply riser also runs the length its two neighbours share, so that no two signal risers face
+# each other across an empty gap.
+channels = (lower, gate, upper, head_drain, supply)
+x_track = riser_x(-1, len(RISERS[-1]) - 1) - 0.4
 for side, nets in RISERS.items():
+    reaches = []
     for index, net in enumerate(nets):
         x = riser_x(side, index)
         stops = []
-        for channel in (lower, gate, upper, head_drain, supply):
-            track = "rf" if net.startswith("rf") else net
-            for name, centre, _ in channel.rows:
-                if name == track:
+        for channel in channels:
+            for row_nets, centre, _ in channel.rows:
+                if net in row_nets:
                     stops.append(centre)
                     square(VIA2, x, centre, VIA)
-        shape(METAL3, x - 0.2, min(stops) - 0.2, x + 0.2, max(stops) + 0.2)
+                    channel.need(net, x)
+        reaches.append((min(stops), max(stops)))
+    for index, net in enumerate(nets):
+        low, high = reaches[index]
+        if net in SUPPLIES and 0 < index < len(nets) - 1:
+            (inner_low, inner_high), (outer_low, outer_high) = reaches[index - 1], reaches[index + 1]
+            if max(inner_low, outer_low) < min(inner_high, outer_high):
+                low, high = min(low, max(inner_low, outer_low)), max(high, min(inner_high, outer_high))
+        x = riser_x(side, index)
+        shape(METAL3, x - 0.2, low - 0.2, x + 0.2, high + 0.2)
+
+# TRACKS
+lower.draw(x_outer)
+for channel in channels[1:]:
+    channel.draw(x_track)
 
 # PORTS
 for side, nets in ((-1, ("vss", "vdd", "en_b", "inp", "outp")), (1, ("inn", "outn"))):
     for net in nets:
-        label(METAL3, net, riser_x(side, RISERS[side].index(net)), gate.tracks[net][0])
+        label(METAL3, net, riser_x(side, RISERS[side].index(net)), gate.centre(net))
 for net in ("en", "pre", "pre_b"):
-    label(METAL2, net, x_track + 0.3, gate.tracks[net][0])
+    label(METAL2, net, x_track + 0.3, gate.centre(net))
 
 out = sys.argv[2] if len(sys.argv) > 2 else f"build/layout/{STAGE}.gds"
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
