@@ -6,19 +6,20 @@ KLAYOUT ?= klayout
 
 include syn/Makefile.inc
 
-.PHONY: all build layout sim seq flow model test pytest signoff pending ppm-worst-offset crossed-corners datasheet clean
+.PHONY: all build layout sim seq flow model noise-shares test pytest signoff pending ppm-worst-offset crossed-corners datasheet clean
 
 all: build
+
+STAGE_GDS := build/layout/stage1.gds build/layout/stage2.gds build/layout/stage3.gds
+CELL_GDS := build/layout/control.gds build/layout/rectifier.gds build/layout/bias_mirror.gds
+LEAF_GDS := $(STAGE_GDS) $(CELL_GDS)
+STRIP := build/layout/ifchain.gds build/layout/ifchain.lef
 
 build: build/syn/sequencer.v build/syn/sequencer.spice build/syn/sequencer.vvp $(LEAF_GDS) $(STRIP)
 
 # LAYOUT
 # The strip's LEF is written by Magic from its GDS. doc/stage1_layout.png and
 # doc/strip_layout.png are generated here and committed.
-STAGE_GDS := build/layout/stage1.gds build/layout/stage2.gds build/layout/stage3.gds
-CELL_GDS := build/layout/control.gds build/layout/rectifier.gds build/layout/bias_mirror.gds
-LEAF_GDS := $(STAGE_GDS) $(CELL_GDS)
-STRIP := build/layout/ifchain.gds build/layout/ifchain.lef
 layout: $(LEAF_GDS) $(STRIP) doc/stage1_layout.png doc/strip_layout.png
 
 $(STAGE_GDS): build/layout/%.gds: layout/stage.py
@@ -56,6 +57,12 @@ flow:
 # The model bench at tt, which leaves the fitted card and the compiled model in build/model/spec/model/tt/
 model: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
+
+# Each stage's share of the input noise at tt. The extracted strip is flat, so the shares are
+# taken on the schematic, whose device names keep the stage.
+noise-shares: build
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --schematic --out build/noise_shares
+	$(PYTHON) -m ifmeas noise --dir build/noise_shares/spec/noise/tt --shares noise_shares.txt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -12,7 +12,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.out5p) v(xdut.out5n)
-tran 50p 2.2u 0 200p
+* Most of the run is sleep with no tone, so the step may grow to 2 ns there. The slot edges are
+* breakpoints of their sources, and a 200 ps limit moved the figure by 8 uV at tt.
+tran 50p 2.2u 0 2n
 let vdiff = v(xdut.out5p) - v(xdut.out5n)
 wrdata tran.dat vdiff
 .endc

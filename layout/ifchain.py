@@ -27,8 +27,8 @@ CAP_INNER_EDGE = 10.0   # clear of the control block and the buses on the axis
 # lines sit between the p and n halves and couple into both alike.
 CONTROL_OFFSET = -9.08
 BUS_WIDTH = 0.4
-SUPPLY = {"vdd": 3.6, "vss": -3.6}
-SUPPLY_WIDTH = 1.2
+SUPPLY = {"vdd": 5.6, "vss": -5.6}
+SUPPLY_WIDTH = 6.0   # about 8 ohm of Metal4 along the strip
 
 
 def dbu(value):
@@ -149,7 +149,7 @@ previous = None
 for (cap_name, side), cell_name in zip(CAPS, STAGE_CELLS):
     stage_y = {}
     for sign in (1, -1):
-        box = capacitor(side, x + 2.5, CAP_INNER_EDGE if cap_name == "in" else 6.0, sign)
+        box = capacitor(side, x + 2.5, CAP_INNER_EDGE if cap_name == "in" else 9.0, sign)
         stage_y[sign] = box
     x_in_stack = x + 2.5 + side + 1.2
     x_stage = x_in_stack + 1.2
@@ -281,10 +281,10 @@ for stage in stages:
     for port, net in (("en", "en_o"), ("en_b", "en_b"), ("pre", "pre_o"), ("pre_b", "pre_b")):
         tap(stage.x(port), control.y(net))
     for net, y in SUPPLY.items():
-        for offset in (-0.45, 0, 0.45):
+        for offset in (-1.8, -1.2, -0.6, 0, 0.6, 1.2, 1.8):
             square(VIA2, stage.x(net), y + offset, VIA)
             square(VIA3, stage.x(net), y + offset, VIA)
-        shape(METAL3, stage.x(net) - 0.15, y - 0.6, stage.x(net) + 0.15, y + 0.6)
+        shape(METAL3, stage.x(net) - 0.15, y - 2.0, stage.x(net) + 0.15, y + 2.0)
 
 # CONTROL SUPPLY
 # The block's rails run out to the right and rise to the supply buses past its last track.

@@ -21,16 +21,16 @@ from ifmeas.measure import envelope  # noqa: E402
 CORNERS = ("tt", "slow_cold", "fast_hot")
 FIGURE_SIZE = (6.0, 3.6)  # inches at 100 dpi, 600 x 360 pixels
 
-# Where each bench's figures come from. The chain benches simulate stage1 from its extraction
-# and the other blocks as schematics with estimated wire loads.
+# Where each bench's figures come from. The chain benches simulate the whole strip from its
+# extraction, and a row on one drawn cell alone is that cell extracted.
 SOURCES = {
     "model": "model",
     "seq": "RTL and gate netlist, Icarus",
     "flow": "routed sequencer, OpenROAD",
     "reset": "sequencer and control cells, kit-cell transistors",
 }
-CHAIN_SOURCE = "transistors, stage1 extracted"
-STAGE1_SOURCE = "extracted"
+CHAIN_SOURCE = "transistors, whole strip extracted"
+CELL_SOURCE = "extracted"
 
 
 # ROW TABLE
@@ -105,7 +105,7 @@ def row_table(configs, runs):
             figures = values.get(row["name"], [])
             worst = worst_figure(row, figures) or ("", "")
             bench = row["figure"].split(".")[0]
-            source = STAGE1_SOURCE if row.get("cell") else SOURCES.get(bench, CHAIN_SOURCE)
+            source = CELL_SOURCE if row.get("cell") else SOURCES.get(bench, CHAIN_SOURCE)
             name = row["name"] if index == 0 else f"{config.stem} {row['name']}"
             lines += [f"   * - {name}", f"     - {_limit(row)}", f"     - {row.get('unit', '')}",
                       f"     - {worst[0]}", f"     - {worst[1]}", f"     - {source}",
@@ -220,7 +220,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=Path("build/signoff"), help="signoff's output folder")
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet"))
-    parser.add_argument("--configs", default="signoff/ifchain.toml,signoff/stage1.toml")
+    parser.add_argument("--configs", default="signoff/ifchain.toml,signoff/strip.toml,signoff/stage1.toml")
     args = parser.parse_args(argv)
 
     configs = [Path(name) for name in args.configs.split(",")]

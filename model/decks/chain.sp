@@ -22,9 +22,6 @@ Esn sn cm sig 0 -0.5
 Rsp sp inp 500 noisy=0
 Rsn sn inn 500 noisy=0
 
-* KLU breaks .noise, so this deck keeps the default solver
-.option sparse
-
 * DEVICE UNDER TEST
 Xdut inp inn iref en pre rel det det_ref vdd 0 ifchain
 
@@ -85,6 +82,8 @@ let out5_im = imag(out5)
 wrdata chain_ac.dat vin_re vin_im in1_re in1_im out1_re out1_im in2_re in2_im out2_re out2_im in3_re in3_im out3_re out3_im in4_re in4_im out4_re out4_im in5_re in5_im out5_re out5_im
 
 * INPUT NOISE
+* KLU breaks .noise, so the noise runs on the default solver
+option sparse
 noise v(xdut.out5p, xdut.out5n) vsig lin 49 26e6 74e6 1
 setplot noise1
 let vn = inoise_spectrum
