@@ -254,6 +254,68 @@ Noise at ss, 1.08 V, 85 C
     also started in 13.8 ns, but read 5.82 nV/rtHz, too close to the limit. The extracted strip then read
     5.35 nV/rtHz at this corner, and the average current at tt rose from 182 to 198 uA.
 
+Replica pedestal in sleep (review finding F4)
+    The replica low-pass capacitors discharged with the fifth stage's outputs in sleep, so det_ref
+    started each slot low and an empty slot read 20.6 mV of det - det_ref at tt, 19.3 mV at
+    slow_cold and 14.2 mV at fast_hot (CI run of ae2cc8d). Fix: a transmission gate on en and
+    en_b (0.5/0.3 um each) in series with each 200 kohm resistor, at the stage5 end, so the
+    resistor's own capacitance also holds the awake level. The ppm bench now prints the empty-slot
+    level as empty_mv. Before the strip was drawn it read -0.22, -1.43 and 0.16 mV at the three
+    corners, with the rises unchanged (``signoff sim signoff/ifchain.toml ppm`` at commit b1f4d4f).
+    After a saturating pulse the overload bench's next empty slot read 2.0, 5.0 and 0.67 mV, and
+    its lowest margin fell from 9.8 to 6.0 mV at slow_cold with no symbol decoded wrongly.
+
+Stage3 wider than the strip
+    The first cut of stage3 drew each Rf as 36 segments of 32 um, which made the cell 137 um wide
+    against stage1's 112 um. Turned in the strip, that width sets the strip's height. Fix: 26
+    segments of 44.4 um. stage3's single-finger main inverters could not be interleaved either,
+    so they became two fingers each with the same total width.
+
+Input and output tracks side by side
+    The first extraction of the whole strip read 39.2 dB at tt and 35.3 dB at slow_cold, against
+    42.95 dB on the schematic at tt (``signoff sim`` ac, commit 04a7d5a). The stage poles fell to
+    166 to 456 MHz. The stage floorplan ran each input's Metal2 tracks and Metal3 riser beside its
+    own output and the other input, which gave 16 to 24 fF from input to output (multiplied by
+    the stage gain) and 9 to 15 fF between the inputs in each stage. Fix: a vss or vdd shield
+    track between each such pair and tracks cut to where their stubs need them. Input to output
+    fell to 1.2 to 2.8 fF, and the strip read 42.4 dB at tt and 39.6 dB at slow_cold.
+
+Sparse solver on the extracted strip
+    One 100 ns awake transient of the extracted strip took 119 s with ngspice's default sparse
+    solver, 99 s of it in factoring, and 13 s with KLU (same time points). The startup bench ran
+    946 s at tt with KLU. Fix: KLU in every configuration's options, and ``option sparse`` before
+    each .noise analysis, because KLU breaks .noise.
+
+Offset bench time step
+    The offset transient is 90% sleep with no tone, yet it kept a 200 ps step limit. With a 2 ns
+    limit it ran in 35 s instead of 163 s at tt and the nominal figure moved from -0.584 to
+    -0.592 mV. The slot edges are breakpoints of their sources. The benches with a tone keep
+    their limits, since their small tone must be resolved.
+
+Strip not built by make build
+    The first Makefile named the leaf and strip GDS in the build rule through variables defined
+    further down, which make expands to nothing in a prerequisite list, so a clean build had no
+    strip. Fix: the variables stand above the rule.
+
+Replica switches in the model bench
+    The rectifier .ac deck of the model bench stopped on a 'singular matrix' warning at the new
+    replica switches, whose two sides sit at one voltage in the operating point. ngspice recovered
+    by gmin stepping, but the bench counts every warning as a failure. Fix: the deck starts with
+    gmin stepping, as the chain decks already did.
+
+Drawn slip that LVS catches
+    The first model fault drew stage3's p-side Rf segments at a fiftieth of their length in the
+    layout only. The model bench read 2.25 dB of model error at tt on it (0.05 dB without), but
+    signoff's LVS compares the summed resistor length (1154 um against 23.14 um) and refused the
+    strip, so it was a layout fault, not a circuit one. The kept fault types the same length in
+    the netlist and in the layout script, so LVS matches and only the simulation sees it.
+
+Supply resistance of the buses
+    The extraction is capacitance only, so the drop along the supply buses is not simulated. The
+    first buses were 1.2 um of Metal4 over 450 um, about 33 ohm at about 88 mohm/sq, so
+    tens of millivolts at the fifth stage while awake (review finding K5). Fix: 6 um buses,
+    about 8 ohm, and seven vias at each stage's supply tap.
+
 Crossed corners
 ---------------
 
@@ -286,7 +348,6 @@ Open items
 - Stage3 and stage4 poles are about 240 MHz at tt (ac bench), below the 300 MHz aimed at for
   slow_cold.
 - The mirror tails leak up to 16 nA each in sleep at fast_hot (first cut).
-- The replica low-pass capacitors collapse with the fifth stage's outputs in sleep, so det_ref
-  starts each slot low and an empty slot reads 15 to 33 mV of det - det_ref. The pedestal is the
-  same in every slot and cancels in the comparison. An en-gated switch in series with each
-  200 kohm resistor is the fix to try (review finding F4).
+- The strip is 0.065 mm^2 against the plan's 0.05 mm^2. Each coupling pair stands in the row
+  between two stages, and the Rf meanders make every stage about 112 um tall, so the row is long
+  and half empty around the capacitors.

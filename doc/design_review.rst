@@ -289,10 +289,11 @@ plan worked cases through them by hand.
      - The replica low-pass capacitors collapse with the fifth stage's outputs in sleep, so det_ref
        starts each slot low and the empty slot reads a pedestal of det - det_ref.
      - risk
-     - Open. The pedestal (15 to 33 mV) is the same in every slot and cancels in the comparison,
-       and the overload and ppm rows are met. An en-gated switch in series with each 200 kohm
-       resistor, as for Rf, is the fix to try.
-     - ppm and overload benches
+     - Fixed. An en-gated transmission gate in series with each 200 kohm resistor keeps the
+       replica capacitors at their awake level in sleep. The empty slot read -0.22, -1.43 and
+       0.16 mV at tt, slow_cold and fast_hot before the strip was drawn (design notes), and the
+       ppm bench prints it as empty_mv on the extracted strip.
+     - ppm bench (empty_mv), overload bench
    * - F5
      - The plan's CPU estimates for the startup and overload benches are far too low.
      - wrong figure (plan)
@@ -343,3 +344,105 @@ gain, a 29 mV header drop and about 5.2 nV/rtHz at ss, 1.08 V, 85 C) or in the r
        slot at every corner. rel then peaks at 1.9 to 2.7 mV, and at 41 to 57 mV with the old
        gating.
      - seq bench, logic_bench row, reset bench and its reset_runt row
+
+Review of the fifth plan
+------------------------
+
+The fifth plan added the drawn strip, the fast and rate modes and the blocker and sensitivity
+figures. Its review (by reading and by hand calculation, specification and plan only) found four
+faults. H1, H2 and H4 concern the modes and the system figures, which later work builds. H3 belongs
+to the drawn strip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - what was done
+     - covered by
+   * - H3
+     - The startup bench runs 14 transients a corner. If extraction doubles each run, CI needs
+       130 to 160 CPU minutes and 33 to 40 minutes of wall time.
+     - risk to the 30-minute aim
+     - Confirmed and worse than estimated: ngspice's default solver was nine times slower on the
+       extracted strip. Every run uses KLU (the .noise analyses excepted), the offset bench's step
+       may grow to 2 ns in sleep, and ``make test`` prints each bench's CPU and wall time from its
+       run folders. The README gives the times of the final CI run.
+     - CI log (bench times after the signoff runs)
+
+Review of the drawn strip
+-------------------------
+
+The changes made while drawing (the F4 switches, unit devices in stage3 and the bias mirror, no
+estimated wire loads, top plates on the stage inputs, the strip's floorplan and buses, the shielded
+stage floorplan, KLU, the stability bench on the strip, the offset step and the planted faults on
+the drawn strip) were reviewed by one fresh reviewer who had only the specification and a summary of
+the changed plan. The reviewer worked cases by hand and with small ngspice and netgen runs of its
+own. No fault was shown in the replica switches (3.4 to 52 kohm on, 31 mV of sleep loss at
+fast_hot that recovers with 21 ns and is alike in every slot), the solver choice, the stage1 layout
+fault, the control sequence or the plate orientation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - what was done
+     - covered by
+   * - K1
+     - The plan's own bench times add to about 45 CPU minutes a corner before the offset samples,
+       about 8,150 CPU seconds for the three corners, and the startup bench alone is 16 minutes
+       of serial work at each corner.
+     - risk to the 30-minute aim
+     - Measured in the final CI run (README). The offset step is relaxed in sleep. The startup
+       bench is not split, because its one figure is the worst of the three tones, and a tone
+       must be resolved through the whole run. The other proposals (dropping small parasitic
+       capacitors, moving rows to make targets) would change what is signed off.
+     - CI log
+   * - K2
+     - A layout-only Rf slip is caught by LVS, which compares the summed resistor length, so it is
+       no circuit fault.
+     - blocks the fault rows
+     - Confirmed by signoff's LVS (1154 um against 23.14 um). The kept model fault types the
+       p-side Rf of stage3 as 23.08 um in the netlist and the layout script together, so LVS
+       matches. The model bench read 2.25 dB of model error at tt on the layout-only version and
+       the CI fault run repeats it on the kept one.
+     - faults check (model_gain)
+   * - K3
+     - If the self-loaded and cross-coupled inverters of stage2 were alike, the swap would change
+       nothing.
+     - risk
+     - They are not alike (1.8/3.6 um against 0.5/1.0 um). On the patched copy the strip's LVS
+       matched and the latch margin read -8.6 dB at tt (13.5 dB without).
+     - faults check (stability)
+   * - K4
+     - Schematic runs have no estimated wire loads any more, and per-stage figures need the
+       hierarchy.
+     - risk
+     - Every chain bench and the model's chain and start-up runs simulate the extracted strip.
+       The model's rectifier runs and the per-stage noise shares (``make noise-shares``) use the
+       schematic blocks without wire loads, and say so.
+     - model bench, README
+   * - K5
+     - Capacitance-only extraction hides the resistance of the 1.2 um supply buses, about 33 ohm
+       over the strip, tens of millivolts at the fifth stage.
+     - risk
+     - The buses are 6 um of Metal4 (about 8 ohm) with seven vias at each stage's tap. The drop
+       is still not simulated.
+     - design notes
+   * - K6
+     - The quoted tail current (14.6 uA at 0.3 V) is not the one at slow_cold, where the tail
+       sits lower.
+     - wrong figure
+     - Design note. The detection and overload rows at slow_cold are met on the extracted strip
+       with the tail as it is.
+     - ppm and overload benches at slow_cold
+   * - K7
+     - The strip is 0.064 mm^2, 29% over the plan's 0.05 mm^2.
+     - design note
+     - Recorded in the README and the design notes with its cause.
+     - strip area from signoff

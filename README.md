@@ -26,11 +26,28 @@ rectifier's hold filters are reset to their replicas during the precharge, so ev
 from one level, even after a pulse that saturates the strip. A SystemVerilog sequencer
 (`rtl/sequencer.sv`) drives en, pre and rel from the 100 MHz clock.
 
-stage1 is drawn (`layout/stage1.py`, kit PCells) with its main inverters interleaved in a
-common-centroid row, and every chain testbench simulates its extracted netlist. The Verilog-A
-model (`model/ifchain.va`) is fitted at each corner from block runs of the transistor circuit.
+The whole strip is drawn as one macro. Each leaf cell has its own short KLayout script under
+`layout/` (one script draws the three stage cells from one floorplan), and `layout/ifchain.py`
+places them in one row with the coupling pairs, the control cells and the buses. The p and n
+halves mirror about the row's axis, each coupling pair sits side by side across it, and the
+control lines and supplies run along the axis between the halves. Every chain testbench simulates
+the extracted strip. The Verilog-A model (`model/ifchain.va`) is fitted at each corner from runs
+of the extracted strip and of the rectifier block.
 
-![stage1 layout](doc/stage1_layout.png)
+![strip layout](doc/strip_layout.png)
+
+| view | where | made by |
+| --- | --- | --- |
+| schematic | `design/*.spice`, `design/ifchain.spice` on top | written |
+| symbol | `design/ifchain.sym` (xschem, pins in the subcircuit's order) | written |
+| GDS | `build/layout/ifchain.gds` and one GDS per leaf cell | `make layout` |
+| LEF abstract | `build/layout/ifchain.lef` | `make layout` (Magic, `lef write -hide`) |
+| extracted netlist | `build/signoff/strip/netlists/ifchain.spice` | `signoff run signoff/strip.toml` (Magic, capacitance only) |
+| model | `model/ifchain.va` and the card fitted at each corner | `make model` |
+
+The strip measures 565 x 115 um (0.065 mm^2, DRC clean, LVS matched). The plan's budget was
+0.05 mm^2. The row is set by the stages, each about 112 um tall because of its Rf meanders, and by
+the coupling pairs between them, which leave the row half empty around each capacitor.
 
 ## Results
 
@@ -96,7 +113,8 @@ make sim     # the ppm bench at tt: the whole strip with the sequencer, printing
 make model   # the model bench at tt, leaving the fitted model card in build/model/
 make seq     # the sequencer's testbench and reset test in Icarus, on the RTL and the gate netlist
 make flow    # the sequencer through the stock OpenROAD flow, with its slack at the slow and fast corners
-make layout  # stage1's GDS in build/layout/ and its picture in doc/
+make layout  # every leaf GDS, the strip's GDS and LEF in build/layout/, and the stage1 and strip pictures in doc/
+make noise-shares       # each stage's share of the input noise at tt, on the schematic (the extracted strip is flat)
 make ppm-worst-offset   # ppm at the three corners with the offset run's worst mismatch seed, recorded in doc/runs/
 make crossed-corners    # the short benches at five crossed corners, recorded in doc/runs/
 ```
@@ -115,14 +133,14 @@ datasheet plots use matplotlib. `.ci/run` installs the Python packages.
 | folder | contents |
 | --- | --- |
 | design/ | one SPICE subcircuit per block, and ifchain.spice above them |
-| layout/ | the stage1 layout script and its picture script |
+| layout/ | one layout script per leaf cell (one for the three stage cells), the strip script, the LEF script and the picture script |
 | rtl/, syn/ | the sequencer, its synthesis to kit cells and its co-simulation view |
 | verif/ | the sequencer's testbench, reset test and their run script |
 | flow/ | the sequencer's OpenROAD flow settings, constraints and run script |
 | model/ | the Verilog-A model, its fit, its bench and the bench's decks |
 | benches/ | ngspice testbenches, one per figure group |
 | ifmeas/ | measurements that ngspice cannot make alone |
-| signoff/ | the sign-off configurations (the strip, and stage1 alone), the locked limits and the pending list |
-| scripts/ | the datasheet generator, the worst-offset ppm record and the crossed-corner configuration |
+| signoff/ | the sign-off configurations (the chain on the extracted strip, the drawn strip alone, and stage1 alone), the locked limits and the pending list |
+| scripts/ | the datasheet generator, the bench times, the worst-offset ppm record and the crossed-corner configuration |
 | tests/ | measurement tests, their cases and the planted faults |
 | doc/ | the datasheet and its plots, design notes, design review and run records |
