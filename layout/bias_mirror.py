@@ -1,11 +1,6 @@
-import os
 import sys
 
-KLAYOUT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
-sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+from draw import CONT, GATPOLY, METAL1, METAL2, METAL3, VIA1, VIA2, Drawing
 
 # DEVICE SIZES
 # Width and length in um. Every self-cascode finger of design/bias_mirror.spice is one unit, two
@@ -30,17 +25,6 @@ BRANCHES = {
 # the mirror image of the main tail, so the two tails also match under a quadratic gradient.
 PATTERN = ["dummy", "main", "replica", "ref", "replica", "dummy", "main", "ref", "main", "replica", "dummy"]
 
-# LAYERS
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-PIN = {METAL2: (10, 2), METAL3: (30, 2)}
-TEXT = {METAL2: (10, 25), METAL3: (30, 25)}
-
 # PITCHES
 COLUMN_GAP = 0.42
 TRACK_SPACE = 0.4
@@ -63,37 +47,7 @@ RISERS = ["gate", "vss"]
 PORTS = {-1: [("middle", "iref"), ("upper", "en"), ("upper", "en_b"), ("middle", "vss")],
          1: [("middle", "tail"), ("middle", "tail_ref")]}
 
-
-def dbu(value):
-    return int(round(value * 200)) * 5
-
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("bias_mirror")
-layers = {}
-
-
-def shape(layer, x1, y1, x2, y2):
-    if layer not in layers:
-        layers[layer] = layout.layer(*layer)
-    top.shapes(layers[layer]).insert(db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
-
-
-def square(layer, x, y, size):
-    shape(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def place(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(dbu(x), dbu(y)))))
-
-
-def label(layer, net, x, y):
-    shape(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    if TEXT[layer] not in layers:
-        layers[TEXT[layer]] = layout.layer(*TEXT[layer])
-    top.shapes(layers[TEXT[layer]]).insert(db.Text(net, db.Trans(db.Point(dbu(x), dbu(y)))))
+top = Drawing("bias_mirror")
 
 
 class Channel:
@@ -113,15 +67,15 @@ class Channel:
 
     def draw(self, net, x1, x2):
         centre, half = self.tracks[net]
-        shape(METAL2, x1, centre - half, x2, centre + half)
+        top.shape(METAL2, x1, centre - half, x2, centre + half)
 
 
 def stub(x, y_from, channel, net, direction):
     # A stub that lands beside another of its net, as the two vss stripes of a dummy slot do, meets
     # it on the track and shares its via, since a second via there would break the via space.
-    shape(METAL1, x - WIRE / 2, y_from, x + WIRE / 2, channel.reach(net, direction))
+    top.shape(METAL1, x - WIRE / 2, y_from, x + WIRE / 2, channel.reach(net, direction))
     if all(abs(x - other) < 0.01 or abs(x - other) > 0.45 for other in channel.stops[net]):
-        square(VIA1, x, channel.tracks[net][0], VIA)
+        top.square(VIA1, x, channel.tracks[net][0], VIA)
     channel.stops[net].append(x)
 
 
@@ -132,15 +86,15 @@ def footprint(l):
 def transistor(w, l, x, gate_edge, gate_up):
     """Place a single-finger NMOS whose activ starts at x and meets gate_edge on its gate side, and
     draw the contacted gate there. Returns the two stripe centres, the gate centre and the far edge."""
-    cell = layout.create_cell("nmos", "SG13_dev", {"model": "sg13_lv_nmos", "w": f"{w}u", "l": f"{l}u", "ng": 1})
     y = gate_edge - w if gate_up else gate_edge
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(dbu(x), dbu(y)))))
+    top.place("nmos", {"model": "sg13_lv_nmos", "w": f"{w}u", "l": f"{l}u", "ng": 1}, x, y)
     finger = x + 0.34
     sign = 1 if gate_up else -1
-    shape(GATPOLY, finger, gate_edge, finger + l, gate_edge + sign * 0.48)
-    shape(GATPOLY, finger - 0.1, gate_edge + sign * 0.18, finger + l + 0.1, gate_edge + sign * 0.48)
-    shape(CONT, finger + l / 2 - 0.08, gate_edge + sign * 0.25, finger + l / 2 + 0.08, gate_edge + sign * 0.41)
-    shape(METAL1, finger + l / 2 - WIRE / 2, gate_edge + sign * 0.20, finger + l / 2 + WIRE / 2, gate_edge + sign * 0.46)
+    top.shape(GATPOLY, finger, gate_edge, finger + l, gate_edge + sign * 0.48)
+    top.shape(GATPOLY, finger - 0.1, gate_edge + sign * 0.18, finger + l + 0.1, gate_edge + sign * 0.48)
+    top.shape(CONT, finger + l / 2 - 0.08, gate_edge + sign * 0.25, finger + l / 2 + 0.08, gate_edge + sign * 0.41)
+    top.shape(METAL1, finger + l / 2 - WIRE / 2, gate_edge + sign * 0.20,
+              finger + l / 2 + WIRE / 2, gate_edge + sign * 0.46)
     return (x + 0.15, x + 0.15 + l + 0.38), finger + l / 2, gate_edge - sign * w
 
 
@@ -197,26 +151,26 @@ for net, x in riser_x.items():
     for channel in channels.values():
         if net in channel.tracks:
             stops.append(channel.tracks[net][0])
-            square(VIA2, x, stops[-1], VIA)
+            top.square(VIA2, x, stops[-1], VIA)
             channel.stops[net].append(x)
-    shape(METAL3, x - 0.2, min(stops) - 0.2, x + 0.2, max(stops) + 0.2)
+    top.shape(METAL3, x - 0.2, min(stops) - 0.2, x + 0.2, max(stops) + 0.2)
 
 # SUBSTRATE TIES
 # Bottom and top ties run the full width under the outer vss tracks, the side ties stand between
 # them and meet the middle vss track.
 for y in (y_bottom, y_top - TIE):
-    place("ptap1", {"w": f"{x_right - x_left:.3f}u", "l": f"{TIE}u"}, x_left, y)
+    top.place("ptap1", {"w": f"{x_right - x_left:.3f}u", "l": f"{TIE}u"}, x_left, y)
 side_foot = y_bottom + TIE + 0.4
 side_length = y_top - TIE - 0.4 - side_foot
 for x in (x_left, x_right - TIE):
-    place("ptap1", {"w": f"{TIE}u", "l": f"{side_length:.3f}u"}, x, side_foot)
-    square(VIA1, x + TIE / 2, middle.tracks["vss"][0], VIA)
+    top.place("ptap1", {"w": f"{TIE}u", "l": f"{side_length:.3f}u"}, x, side_foot)
+    top.square(VIA1, x + TIE / 2, middle.tracks["vss"][0], VIA)
 for channel in (lower, upper):
     taken = channel.stops["vss"]
     x = x_left + 0.5
     while x < x_right - 0.4:
         if all(abs(x - other) > 0.45 for other in taken):
-            square(VIA1, x, channel.tracks["vss"][0], VIA)
+            top.square(VIA1, x, channel.tracks["vss"][0], VIA)
         x += TIE_VIA_PITCH
 
 # TRACKS
@@ -235,8 +189,6 @@ for channel in channels.values():
 for side, ports in PORTS.items():
     x = x_left + 0.3 if side < 0 else x_right - 0.3
     for channel, net in ports:
-        label(METAL2, net, x, channels[channel].tracks[net][0])
+        top.label(METAL2, net, x, channels[channel].tracks[net][0])
 
-out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bias_mirror.gds"
-os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-layout.write(out)
+top.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/bias_mirror.gds")

@@ -3,7 +3,9 @@ import sys
 
 import klayout.db as db
 
-STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+from draw import KIT, METAL1, METAL2, METAL3, VIA1, VIA2, Drawing
+
+STDCELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 
 # CELL ROW
 # Instance, kit cell, input net, output net, in the order of design/control.spice. Each signal's
@@ -22,45 +24,14 @@ ROW = [
 INPUTS = ["en", "pre", "rel"]
 PORTS = INPUTS + ["en_o", "en_b", "pre_o", "pre_b", "rel_o", "rel_b"]
 
-# LAYERS
-METAL1, METAL2, METAL3 = (8, 0), (10, 0), (30, 0)
-VIA1, VIA2 = (19, 0), (29, 0)
-PIN = {METAL1: (8, 2), METAL3: (30, 2)}
-TEXT = {METAL1: (8, 25), METAL3: (30, 25)}
-
 ROW_HEIGHT = 3.78
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.3
 VIA = 0.19
 
-
-def dbu(value):
-    return int(round(value * 200)) * 5
-
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("control")
+top = Drawing("control")
 kit = db.Layout()
 kit.read(STDCELLS)
-layers = {}
-
-
-def shape(layer, x1, y1, x2, y2):
-    if layer not in layers:
-        layers[layer] = layout.layer(*layer)
-    top.shapes(layers[layer]).insert(db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
-
-
-def square(layer, x, y, size):
-    shape(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(layer, net, x, y):
-    shape(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    if TEXT[layer] not in layers:
-        layers[TEXT[layer]] = layout.layer(*TEXT[layer])
-    top.shapes(layers[TEXT[layer]]).insert(db.Text(net, db.Trans(db.Point(dbu(x), dbu(y)))))
 
 
 def pins(cell):
@@ -89,16 +60,16 @@ for _, kind, input_net, output_net in ROW:
     name = "sg13g2_" + kind
     if name not in copied:
         source = kit.cell(name)
-        target = layout.create_cell(name)
+        target = top.layout.create_cell(name)
         target.copy_tree(source)
         copied[name] = (target, pins(source), source.bbox_per_layer(kit.layer(189, 4)).width() * kit.dbu)
     target, cell_pins, width = copied[name]
-    top.insert(db.CellInstArray(target.cell_index(), db.Trans(db.Point(dbu(x), 0))))
+    top.insert(target, x, 0)
     for pin, net in (("A", input_net), ("Y", output_net)):
         px, py = (round(value * 200) / 200 for value in (cell_pins[pin][0] + x, cell_pins[pin][1]))
-        square(VIA1, px, py, VIA)
-        shape(METAL2, px - 0.13, py - 0.2, px + 0.13, track_y[net] + 0.2)
-        square(VIA2, px, track_y[net], VIA)
+        top.square(VIA1, px, py, VIA)
+        top.shape(METAL2, px - 0.13, py - 0.2, px + 0.13, track_y[net] + 0.2)
+        top.square(VIA2, px, track_y[net], VIA)
         reach[net].append(px)
     x += width
 row_width = x
@@ -106,16 +77,14 @@ row_width = x
 for net, xs in reach.items():
     start = -1.0 if net in INPUTS else min(xs) - 0.25
     end = row_width + 0.5 if net in PORTS and net not in INPUTS else max(xs) + 0.25
-    shape(METAL3, start, track_y[net] - TRACK_WIDTH / 2, end, track_y[net] + TRACK_WIDTH / 2)
+    top.shape(METAL3, start, track_y[net] - TRACK_WIDTH / 2, end, track_y[net] + TRACK_WIDTH / 2)
     if net in PORTS:
-        label(METAL3, net, start + 0.2 if net in INPUTS else end - 0.2, track_y[net])
+        top.label(METAL3, net, start + 0.2 if net in INPUTS else end - 0.2, track_y[net])
 
 # SUPPLY RAILS
-shape(METAL1, -1.0, -0.22, row_width, 0.22)
-shape(METAL1, -1.0, ROW_HEIGHT - 0.22, row_width, ROW_HEIGHT + 0.22)
-label(METAL1, "vss", -0.8, 0)
-label(METAL1, "vdd", -0.8, ROW_HEIGHT)
+top.shape(METAL1, -1.0, -0.22, row_width, 0.22)
+top.shape(METAL1, -1.0, ROW_HEIGHT - 0.22, row_width, ROW_HEIGHT + 0.22)
+top.label(METAL1, "vss", -0.8, 0)
+top.label(METAL1, "vdd", -0.8, ROW_HEIGHT)
 
-out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/control.gds"
-os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-layout.write(out)
+top.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/control.gds")

@@ -1,19 +1,11 @@
 import os
 import sys
 
-KLAYOUT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
-sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
-
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+
+from draw import METAL1, METAL2, METAL3, METAL4, METAL5, TEXT, TOPMETAL1, VIA1, VIA2, VIA3, VIA4, Drawing
 
 LEAVES = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
-
-# LAYERS
-METAL1, METAL2, METAL3, METAL4, METAL5, TOP1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
-VIA1, VIA2, VIA3, VIA4 = (19, 0), (29, 0), (49, 0), (66, 0)
-PIN = {METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2), METAL5: (67, 2)}
-TEXT = {METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25)}
 VIA = 0.19
 
 # COUPLING CAPACITORS
@@ -30,50 +22,19 @@ BUS_WIDTH = 0.4
 SUPPLY = {"vdd": 5.6, "vss": -5.6}
 SUPPLY_WIDTH = 6.0   # about 8 ohm of Metal4 along the strip
 
-
-def dbu(value):
-    return int(round(value * 200)) * 5
-
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("ifchain")
-layers = {}
-
-
-def shape(layer, x1, y1, x2, y2):
-    if layer not in layers:
-        layers[layer] = layout.layer(*layer)
-    top.shapes(layers[layer]).insert(db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
-
-
-def square(layer, x, y, size):
-    shape(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(layer, net, x, y):
-    shape(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    if TEXT[layer] not in layers:
-        layers[TEXT[layer]] = layout.layer(*TEXT[layer])
-    top.shapes(layers[TEXT[layer]]).insert(db.Text(net, db.Trans(db.Point(dbu(x), dbu(y)))))
-
-
-def pcell(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(dbu(x), dbu(y)))))
-    return cell
+top = Drawing("ifchain")
 
 
 def stack(bottom, top_layer, x, y):
-    pcell("via_stack", {"b_layer": bottom, "t_layer": top_layer, "vn_columns": 2, "vn_rows": 2,
-                        "vt1_columns": 1, "vt1_rows": 1}, x, y)
+    top.place("via_stack", {"b_layer": bottom, "t_layer": top_layer, "vn_columns": 2, "vn_rows": 2,
+                            "vt1_columns": 1, "vt1_rows": 1}, x, y)
 
 
 def tap(x, y):
     """Metal2 track of a leaf up to a Metal4 bus."""
-    square(VIA2, x, y, VIA)
-    shape(METAL3, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-    square(VIA3, x, y, VIA)
+    top.square(VIA2, x, y, VIA)
+    top.shape(METAL3, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    top.square(VIA3, x, y, VIA)
 
 
 sources = {}
@@ -84,11 +45,11 @@ def source(name):
     if name not in sources:
         leaf = db.Layout()
         leaf.read(os.path.join(LEAVES, f"{name}.gds"))
-        cell = layout.create_cell(name)
+        cell = top.layout.create_cell(name)
         cell.copy_tree(leaf.top_cell())
         ports = {}
         for layer_index in leaf.layer_indexes():
-            if leaf.get_info(layer_index).datatype != 25:
+            if leaf.get_info(layer_index).datatype != TEXT:
                 continue
             for text in leaf.top_cell().shapes(layer_index).each():
                 position = text.dtext.trans.disp
@@ -103,7 +64,7 @@ class Leaf:
     def __init__(self, name, rotation, x, y):
         cell, box, ports = source(name)
         trans = db.DCplxTrans(1.0, rotation, False, x, y)
-        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        top.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
         self.box = trans * box
         self.ports = {port: [trans * point for point in points] for port, points in ports.items()}
 
@@ -117,19 +78,19 @@ class Leaf:
 def capacitor(side, x, y_inner, sign):
     """One cap_cmim with its top plate up. Returns its box."""
     y = y_inner if sign > 0 else -y_inner - side
-    pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+    top.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
     return x, y, x + side, y + side
 
 
 def bottom_plate(box, y, x_stack):
     """Metal5 strip from the bottom plate out to a Metal3 stack left of the capacitor."""
-    shape(METAL5, x_stack - 0.35, y - 0.5, box[0], y + 0.5)
+    top.shape(METAL5, x_stack - 0.35, y - 0.5, box[0], y + 0.5)
     stack("Metal3", "Metal5", x_stack, y)
 
 
 def top_plate(box, y, x_stack):
     """TopMetal1 from the top plate out to a Metal3 stack right of the capacitor."""
-    shape(TOP1, box[2] - 2.0, y - 0.82, x_stack + 0.82, y + 0.82)
+    top.shape(TOPMETAL1, box[2] - 2.0, y - 0.82, x_stack + 0.82, y + 0.82)
     stack("Metal3", "TopMetal1", x_stack, y)
 
 
@@ -138,7 +99,7 @@ control = Leaf("control", 0, 0.0, CONTROL_OFFSET)
 control_right = control.box.right
 bus_start = control.x("en_o")
 for net in ("en_o", "en_b", "pre_o", "pre_b", "rel_o", "rel_b"):
-    square(VIA3, bus_start, control.y(net), VIA)
+    top.square(VIA3, bus_start, control.y(net), VIA)
 
 # INPUT CAPACITORS AND STAGES
 # Each stage is turned so its p side lies above the axis. Its inputs enter from the left on their
@@ -158,14 +119,14 @@ for (cap_name, side), cell_name in zip(CAPS, STAGE_CELLS):
         box = stage_y[sign]
         y_in = stage.y("in" + polarity)
         top_plate(box, y_in, x_in_stack)
-        shape(METAL3, x_in_stack, y_in - 0.2, stage.x("in" + polarity), y_in + 0.2)
+        top.shape(METAL3, x_in_stack, y_in - 0.2, stage.x("in" + polarity), y_in + 0.2)
         if previous is None:
             bottom_plate(box, y_in, x + 1.0)
-            label(METAL5, "in" + polarity, x + 0.8, y_in)
+            top.label(METAL5, "in" + polarity, x + 0.8, y_in)
         else:
             y_out = previous.y("out" + polarity)
             bottom_plate(box, y_out, x + 1.0)
-            shape(METAL3, previous.x("out" + polarity), y_out - 0.2, x + 1.0, y_out + 0.2)
+            top.shape(METAL3, previous.x("out" + polarity), y_out - 0.2, x + 1.0, y_out + 0.2)
     stages.append(stage)
     previous = stage
     x = stage.box.right + 0.5
@@ -195,42 +156,42 @@ strip_right = bias.box.right + 3.0
 
 
 def via4(x, y):
-    square(VIA4, x, y, VIA)
+    top.square(VIA4, x, y, VIA)
 
 
 def riser(x, y_from, y_to):
     """Metal5 from a Metal4 line at y_from to one at y_to."""
     via4(x, y_from)
     via4(x, y_to)
-    shape(METAL5, x - 0.15, min(y_from, y_to) - 0.2, x + 0.15, max(y_from, y_to) + 0.2)
+    top.shape(METAL5, x - 0.15, min(y_from, y_to) - 0.2, x + 0.15, max(y_from, y_to) + 0.2)
 
 
 def track(net, x1, x2):
     y = track_y[net]
-    shape(METAL4, min(x1, x2) - 0.25, y - 0.2, max(x1, x2) + 0.25, y + 0.2)
+    top.shape(METAL4, min(x1, x2) - 0.25, y - 0.2, max(x1, x2) + 0.25, y + 0.2)
 
 
 def drop(net, x, y_port):
     """Metal3 from a track down (or up) to a port, ending on the port's own line."""
     y = track_y[net]
-    square(VIA3, x, y, VIA)
-    shape(METAL3, x - 0.2, min(y, y_port) - 0.2, x + 0.2, max(y, y_port) + 0.2)
+    top.square(VIA3, x, y, VIA)
+    top.shape(METAL3, x - 0.2, min(y, y_port) - 0.2, x + 0.2, max(y, y_port) + 0.2)
 
 
 def side_port(net, x_port, y_port, x_turn):
     """Metal2 from a side port out to a Metal3 drop at x_turn."""
-    shape(METAL2, min(x_port, x_turn) - 0.2, y_port - 0.2, max(x_port, x_turn) + 0.2, y_port + 0.2)
-    square(VIA2, x_turn, y_port, VIA)
+    top.shape(METAL2, min(x_port, x_turn) - 0.2, y_port - 0.2, max(x_port, x_turn) + 0.2, y_port + 0.2)
+    top.square(VIA2, x_turn, y_port, VIA)
     drop(net, x_turn, y_port)
 
 
 for polarity in ("p", "n"):
     y_out = stage5.y("out" + polarity)
     y_in = rectifier.y("in" + polarity)
-    shape(METAL3, stage5.x("out" + polarity), y_out - 0.2, x_drop + 0.2, y_out + 0.2)
-    shape(METAL3, x_drop - 0.2, min(y_in, y_out) - 0.2, x_drop + 0.2, max(y_in, y_out) + 0.2)
-    square(VIA2, x_drop, y_in, VIA)
-    shape(METAL2, x_drop - 0.2, y_in - 0.2, rectifier.x("in" + polarity), y_in + 0.2)
+    top.shape(METAL3, stage5.x("out" + polarity), y_out - 0.2, x_drop + 0.2, y_out + 0.2)
+    top.shape(METAL3, x_drop - 0.2, min(y_in, y_out) - 0.2, x_drop + 0.2, max(y_in, y_out) + 0.2)
+    top.square(VIA2, x_drop, y_in, VIA)
+    top.shape(METAL2, x_drop - 0.2, y_in - 0.2, rectifier.x("in" + polarity), y_in + 0.2)
 
 for net in RISERS:
     riser(x_riser[net], bus_y[net], track_y[net])
@@ -243,9 +204,9 @@ for port, net in rectifier_nets.items():
         drop(net, rectifier.x(port, index), rectifier.y(port, index))
 y_vss_low = rectifier.box.bottom - 1.0
 riser(x_vss_down, bus_y["vss"], y_vss_low)
-shape(METAL4, x_vss_down - 0.25, y_vss_low - 0.2, rectifier.x("vss") + 0.25, y_vss_low + 0.2)
-square(VIA3, rectifier.x("vss"), y_vss_low, VIA)
-shape(METAL3, rectifier.x("vss") - 0.2, y_vss_low - 0.2, rectifier.x("vss") + 0.2, rectifier.y("vss") + 0.2)
+top.shape(METAL4, x_vss_down - 0.25, y_vss_low - 0.2, rectifier.x("vss") + 0.25, y_vss_low + 0.2)
+top.square(VIA3, rectifier.x("vss"), y_vss_low, VIA)
+top.shape(METAL3, rectifier.x("vss") - 0.2, y_vss_low - 0.2, rectifier.x("vss") + 0.2, rectifier.y("vss") + 0.2)
 
 # Bias mirror ports on its sides, tail and tail_ref brought back over it.
 bias_turns = {"en": ("en_o", 1.0), "en_b": ("en_b", 2.0), "vss": ("vss", 3.0), "iref": (None, 4.0)}
@@ -253,9 +214,9 @@ for port, (net, offset) in bias_turns.items():
     if net:
         side_port(net, bias.x(port), bias.y(port), x_bias - offset)
 x_iref = x_bias - bias_turns["iref"][1]
-shape(METAL2, x_iref - 0.2, bias.y("iref") - 0.2, bias.x("iref") + 0.2, bias.y("iref") + 0.2)
-square(VIA2, x_iref, bias.y("iref"), VIA)
-shape(METAL3, x_iref - 0.2, bias.y("iref") - 0.2, x_iref + 0.2, stages[0].box.top)
+top.shape(METAL2, x_iref - 0.2, bias.y("iref") - 0.2, bias.x("iref") + 0.2, bias.y("iref") + 0.2)
+top.square(VIA2, x_iref, bias.y("iref"), VIA)
+top.shape(METAL3, x_iref - 0.2, bias.y("iref") - 0.2, x_iref + 0.2, stages[0].box.top)
 for port, offset in (("tail", 1.0), ("tail_ref", 2.0)):
     side_port(port, bias.x(port), bias.y(port), bias.box.right + offset)
 
@@ -268,43 +229,41 @@ for net in TRACKS:
 
 for polarity, net in (("p", "det"), ("n", "det_ref")):
     y = rectifier.y(net)
-    shape(METAL2, rectifier.x(net) - 0.2, y - 0.2, strip_right, y + 0.2)
+    top.shape(METAL2, rectifier.x(net) - 0.2, y - 0.2, strip_right, y + 0.2)
 
 # BUS LINES AND TAPS
 bus_end = x_vss_down + 0.3
 for net in ("en_o", "en_b", "pre_o", "pre_b", "rel_o", "rel_b"):
     y = control.y(net)
-    shape(METAL4, bus_start - 0.2, y - BUS_WIDTH / 2, bus_end, y + BUS_WIDTH / 2)
+    top.shape(METAL4, bus_start - 0.2, y - BUS_WIDTH / 2, bus_end, y + BUS_WIDTH / 2)
 for net, y in SUPPLY.items():
-    shape(METAL4, bus_start, y - SUPPLY_WIDTH / 2, bus_end, y + SUPPLY_WIDTH / 2)
+    top.shape(METAL4, bus_start, y - SUPPLY_WIDTH / 2, bus_end, y + SUPPLY_WIDTH / 2)
 for stage in stages:
     for port, net in (("en", "en_o"), ("en_b", "en_b"), ("pre", "pre_o"), ("pre_b", "pre_b")):
         tap(stage.x(port), control.y(net))
     for net, y in SUPPLY.items():
         for offset in (-1.8, -1.2, -0.6, 0, 0.6, 1.2, 1.8):
-            square(VIA2, stage.x(net), y + offset, VIA)
-            square(VIA3, stage.x(net), y + offset, VIA)
-        shape(METAL3, stage.x(net) - 0.15, y - 2.0, stage.x(net) + 0.15, y + 2.0)
+            top.square(VIA2, stage.x(net), y + offset, VIA)
+            top.square(VIA3, stage.x(net), y + offset, VIA)
+        top.shape(METAL3, stage.x(net) - 0.15, y - 2.0, stage.x(net) + 0.15, y + 2.0)
 
 # CONTROL SUPPLY
 # The block's rails run out to the right and rise to the supply buses past its last track.
 for net, x_rail_riser in (("vss", control_right + 1.5), ("vdd", control_right + 2.2)):
     y_rail = control.y(net)
-    shape(METAL1, control_right - 0.5, y_rail - 0.22, x_rail_riser + 0.2, y_rail + 0.22)
-    square(VIA1, x_rail_riser, y_rail, VIA)
-    shape(METAL2, x_rail_riser - 0.15, y_rail - 0.2, x_rail_riser + 0.15,
+    top.shape(METAL1, control_right - 0.5, y_rail - 0.22, x_rail_riser + 0.2, y_rail + 0.22)
+    top.square(VIA1, x_rail_riser, y_rail, VIA)
+    top.shape(METAL2, x_rail_riser - 0.15, y_rail - 0.2, x_rail_riser + 0.15,
           SUPPLY[net] + 0.2 * (1 if SUPPLY[net] > y_rail else -1))
     tap(x_rail_riser, SUPPLY[net])
 
 # PORTS
 for net in ("en", "pre", "rel"):
-    label(METAL3, net, control.x(net), control.y(net))
+    top.label(METAL3, net, control.x(net), control.y(net))
 for net, y in SUPPLY.items():
-    label(METAL4, net, bus_end - 0.5, y)
+    top.label(METAL4, net, bus_end - 0.5, y)
 for net in ("det", "det_ref"):
-    label(METAL2, net, strip_right - 0.2, rectifier.y(net))
-label(METAL3, "iref", x_iref, stages[0].box.top - 0.2)
+    top.label(METAL2, net, strip_right - 0.2, rectifier.y(net))
+top.label(METAL3, "iref", x_iref, stages[0].box.top - 0.2)
 
-out = sys.argv[2] if len(sys.argv) > 2 else "build/layout/ifchain.gds"
-os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-layout.write(out)
+top.write(sys.argv[2] if len(sys.argv) > 2 else "build/layout/ifchain.gds")

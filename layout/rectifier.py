@@ -1,11 +1,9 @@
-import os
 import sys
 
-KLAYOUT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
-sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
-
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+
+from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, PSD, TOPMETAL1, VIA1, VIA2,
+                  Drawing, dbu)
 
 # DEVICE SIZES
 # Width, length and fingers in um, as in design/rectifier.spice. The detector and replica pairs
@@ -23,22 +21,6 @@ R_WIDTH = 0.5
 RCM = (384.0, 12)   # length and segments, even so that both ends lie at the foot
 R1 = (3.6, 1)       # one segment, its head brought back to the foot on Metal1
 R2 = (57.5, 2)
-
-# LAYERS
-CONT = (6, 0)
-GATPOLY = (5, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-METAL5 = (67, 0)
-TOPMETAL1 = (126, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-NWELL = (31, 0)
-PSD = (14, 0)
-ACTIV = (1, 0)
-PIN = {METAL2: (10, 2), METAL3: (30, 2)}
-TEXT = {METAL2: (10, 25), METAL3: (30, 25)}
 
 # PITCHES
 COLUMN_GAP = 0.42
@@ -109,37 +91,7 @@ PLATE = 0.6         # Metal5 beyond the MIM
 VSS_TABS = [17.0, 26.0, 50.0, 66.0]   # Metal5 from the small row's plates up to the substrate tie
 VSS_PORT_X = 40.0
 
-
-def dbu(value):
-    return int(round(value * 200)) * 5
-
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("rectifier")
-layers = {}
-
-
-def shape(layer, x1, y1, x2, y2):
-    if layer not in layers:
-        layers[layer] = layout.layer(*layer)
-    top.shapes(layers[layer]).insert(db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
-
-
-def square(layer, x, y, size):
-    shape(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def place(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(dbu(x), dbu(y)))))
-
-
-def label(layer, net, x, y):
-    shape(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    if TEXT[layer] not in layers:
-        layers[TEXT[layer]] = layout.layer(*TEXT[layer])
-    top.shapes(layers[TEXT[layer]]).insert(db.Text(net, db.Trans(db.Point(dbu(x), dbu(y)))))
+top = Drawing("rectifier")
 
 
 class Channel:
@@ -168,33 +120,33 @@ class Channel:
                 assert start - end >= 0.21, f"{net} and {other} meet in their row"
             for x1, x2, net in spans:
                 centre, half = self.tracks[net]
-                shape(METAL2, x1, centre - half, x2, centre + half)
+                top.shape(METAL2, x1, centre - half, x2, centre + half)
 
 
 def stub(x, y_from, channel, net, direction):
     y_to = channel.reach(net, direction)
-    shape(METAL1, x - WIRE / 2, y_from, x + WIRE / 2, y_to)
-    square(VIA1, x, channel.tracks[net][0], VIA)
+    top.shape(METAL1, x - WIRE / 2, y_from, x + WIRE / 2, y_to)
+    top.square(VIA1, x, channel.tracks[net][0], VIA)
     channel.stops[net].append(x)
 
 
 def transistor(model, w, l, ng, x, gate_edge, gate_up):
     """Place a MOS whose activ starts at x and meets gate_edge on its gate side, and draw the
     contacted gate bar there. Returns the stripe centres, the device centre and the far edge."""
-    cell = layout.create_cell(model[-4:], "SG13_dev", {"model": model, "w": f"{w}u", "l": f"{l}u", "ng": ng})
-    height = cell.bbox_per_layer(layout.layer(*ACTIV)).height() * layout.dbu
+    cell = top.pcell(model[-4:], {"model": model, "w": f"{w}u", "l": f"{l}u", "ng": ng})
+    height = cell.bbox_per_layer(top.layer(ACTIV)).height() * top.layout.dbu
     y = gate_edge - height if gate_up else gate_edge
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(dbu(x), dbu(y)))))
+    top.insert(cell, x, y)
     finger_pitch = l + 0.38
     stripes = [x + 0.15 + i * finger_pitch for i in range(ng + 1)]
     fingers = [x + 0.34 + i * finger_pitch for i in range(ng)]
     sign = 1 if gate_up else -1
     for finger in fingers:
-        shape(GATPOLY, finger, gate_edge, finger + l, gate_edge + sign * 0.48)
-        shape(CONT, finger + l / 2 - 0.08, gate_edge + sign * 0.25, finger + l / 2 + 0.08, gate_edge + sign * 0.41)
-    shape(GATPOLY, fingers[0] - 0.1, gate_edge + sign * 0.18, fingers[-1] + l + 0.1, gate_edge + sign * 0.48)
-    shape(METAL1, fingers[0] + l / 2 - WIRE / 2, gate_edge + sign * 0.20,
-          fingers[-1] + l / 2 + WIRE / 2, gate_edge + sign * 0.46)
+        top.shape(GATPOLY, finger, gate_edge, finger + l, gate_edge + sign * 0.48)
+        top.shape(CONT, finger + l / 2 - 0.08, gate_edge + sign * 0.25, finger + l / 2 + 0.08, gate_edge + sign * 0.41)
+    top.shape(GATPOLY, fingers[0] - 0.1, gate_edge + sign * 0.18, fingers[-1] + l + 0.1, gate_edge + sign * 0.48)
+    top.shape(METAL1, fingers[0] + l / 2 - WIRE / 2, gate_edge + sign * 0.20,
+              fingers[-1] + l / 2 + WIRE / 2, gate_edge + sign * 0.46)
     return stripes, (stripes[0] + stripes[-1]) / 2, gate_edge - sign * height
 
 
@@ -254,8 +206,9 @@ for x, (kind, *nets) in zip(column_x, columns):
         if device_nets == DUMMY:
             # Dummy gate joined on Metal1 to its outer stripe, which lies on vss.
             outer = stripes[0] if x < pair_centre else stripes[-1]
-            shape(METAL1, outer - WIRE / 2, gate_edge - 0.3, outer + WIRE / 2, gate_edge + 0.46)
-            shape(METAL1, min(outer, centre) - WIRE / 2, gate_edge + 0.20, max(outer, centre) + WIRE / 2, gate_edge + 0.46)
+            top.shape(METAL1, outer - WIRE / 2, gate_edge - 0.3, outer + WIRE / 2, gate_edge + 0.46)
+            top.shape(METAL1, min(outer, centre) - WIRE / 2, gate_edge + 0.20,
+                      max(outer, centre) + WIRE / 2, gate_edge + 0.46)
         else:
             stub(centre, gate_edge + direction * 0.2, gate, gate_net, direction)
         for stripe, net in zip(stripes, stripe_nets):
@@ -268,23 +221,23 @@ for x, (kind, *nets) in zip(column_x, columns):
 # PMOS IMPLANT AND WELL
 # The twin PMOS columns stand closer than the pSD space, so one implant covers each twin pair.
 for (left, _, w), (_, right, _) in zip(p_columns[::2], p_columns[1::2]):
-    shape(PSD, left - 0.18, p_foot - 0.3, right + 0.18, p_foot + w + 0.3)
+    top.shape(PSD, left - 0.18, p_foot - 0.3, right + 0.18, p_foot + w + 0.3)
 well_left = p_columns[0][0] - 1.0
 well_right = p_columns[-1][1] + 1.0
-place("ntap1", {"w": f"{well_right - well_left - 0.8:.3f}u", "l": "1.0u"}, well_left + 0.4, well_tie)
+top.place("ntap1", {"w": f"{well_right - well_left - 0.8:.3f}u", "l": "1.0u"}, well_left + 0.4, well_tie)
 supply.stops["vdd"] += [well_left + 0.6, well_right - 0.6]
 for i in range(int((well_right - well_left - 1.4) / 0.7) + 1):
-    square(VIA1, well_left + 0.8 + 0.7 * i, supply.tracks["vdd"][0], VIA)
-shape(NWELL, well_left, p_foot - 0.6, well_right, well_tie + 1.6)
+    top.square(VIA1, well_left + 0.8 + 0.7 * i, supply.tracks["vdd"][0], VIA)
+top.shape(NWELL, well_left, p_foot - 0.6, well_right, well_tie + 1.6)
 
 # SUBSTRATE TIE
 # Vias along the track keep clear of the dummies' stubs and of the Metal5 tabs' stacks.
-place("ptap1", {"w": f"{width - 0.06:.3f}u", "l": f"{tie_height}u"}, 0.03, 0)
+top.place("ptap1", {"w": f"{width - 0.06:.3f}u", "l": f"{tie_height}u"}, 0.03, 0)
 taken = lower.stops["vss"] + VSS_TABS
 for i in range(int((width - 1.0) / 0.7) + 1):
     x = 0.5 + 0.7 * i
     if all(abs(x - other) > 0.8 for other in taken):
-        square(VIA1, x, lower.tracks["vss"][0], VIA)
+        top.square(VIA1, x, lower.tracks["vss"][0], VIA)
 lower.stops["vss"] += [0.2, width - 0.2]
 
 
@@ -294,17 +247,17 @@ def resistor(first_slot, length, segments, x0, first_net, last_net):
     segment = round(length / segments, 3)
     heads = [x0 + SEGMENT_PITCH * (first_slot + j) for j in range(segments)]
     for x in heads:
-        place("rppd", {"w": f"{R_WIDTH}u", "l": f"{segment}u", "b": 0}, x, r_foot)
+        top.place("rppd", {"w": f"{R_WIDTH}u", "l": f"{segment}u", "b": 0}, x, r_foot)
     for j in range(segments - 1):
         y = r_foot + segment + 0.13 if j % 2 == 0 else r_foot - 0.43
-        shape(METAL1, heads[j] + 0.02, y, heads[j + 1] + R_WIDTH - 0.02, y + 0.3)
+        top.shape(METAL1, heads[j] + 0.02, y, heads[j + 1] + R_WIDTH - 0.02, y + 0.3)
     stub(heads[0] + R_WIDTH / 2, r_foot - 0.3, lower, first_net, -1)
     if segments % 2 == 0:
         stub(heads[-1] + R_WIDTH / 2, r_foot - 0.3, lower, last_net, -1)
     else:
         # The head comes back down the next slot.
         back = heads[-1] + SEGMENT_PITCH + R_WIDTH / 2
-        shape(METAL1, heads[-1] + 0.02, r_foot + segment + 0.13, back + WIRE / 2, r_foot + segment + 0.43)
+        top.shape(METAL1, heads[-1] + 0.02, r_foot + segment + 0.13, back + WIRE / 2, r_foot + segment + 0.43)
         stub(back, r_foot + segment + 0.43, lower, last_net, -1)
 
 
@@ -321,11 +274,11 @@ large_top = SMALL_ROW_TOP - max(size for _, _, size, row in CAPS if row == "smal
 drops = []
 for net, x0, size, row in CAPS:
     mim_top = SMALL_ROW_TOP if row == "small" else large_top
-    place("cmim", {"model": "cap_cmim", "w": f"{size}u", "l": f"{size}u"}, x0, mim_top - size)
+    top.place("cmim", {"model": "cap_cmim", "w": f"{size}u", "l": f"{size}u"}, x0, mim_top - size)
     stack_x = x0 + size - STRAP_INSET
     stack_y = mim_top + STACK_RISE
-    place("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}, stack_x, stack_y)
-    shape(TOPMETAL1, stack_x - 0.82, mim_top - 2.0, stack_x + 0.82, stack_y)
+    top.place("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2}, stack_x, stack_y)
+    top.shape(TOPMETAL1, stack_x - 0.82, mim_top - 2.0, stack_x + 0.82, stack_y)
     drops.append((net, stack_x, stack_y))
 
 # The bottom plates meet their neighbours. Tabs join the small row to the substrate tie, strips
@@ -334,12 +287,12 @@ small = [(x0, size) for _, x0, size, row in CAPS if row == "small"]
 large = [(x0, size) for _, x0, size, row in CAPS if row == "large"]
 for x in VSS_TABS:
     plate_bottom = min(SMALL_ROW_TOP - size for x0, size in small if x0 <= x <= x0 + size) - PLATE
-    shape(METAL5, x - 0.35, large_top + PLATE - 0.1, x + 0.35, plate_bottom + 0.1)
-    shape(METAL5, x - 0.35, SMALL_ROW_TOP, x + 0.35, tie_height / 2)
-    place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}, x, tie_height / 2)
+    top.shape(METAL5, x - 0.35, large_top + PLATE - 0.1, x + 0.35, plate_bottom + 0.1)
+    top.shape(METAL5, x - 0.35, SMALL_ROW_TOP, x + 0.35, tie_height / 2)
+    top.place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}, x, tie_height / 2)
 bottom = large_top - max(size for _, size in large) - PLATE
-shape(METAL5, large[0][0] - PLATE, bottom - 1.2, large[-1][0] + large[-1][1] + PLATE, bottom + 0.1)
-place("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}, VSS_PORT_X, bottom - 0.85)
+top.shape(METAL5, large[0][0] - PLATE, bottom - 1.2, large[-1][0] + large[-1][1] + PLATE, bottom + 0.1)
+top.place("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2}, VSS_PORT_X, bottom - 0.85)
 
 # RISERS
 # Metal3 joins a net's tracks in every channel that carries it, and goes on to the top edge for
@@ -350,20 +303,20 @@ for net, x in risers:
         if net in channel.tracks:
             centre = channel.tracks[net][0]
             stops.append(centre)
-            square(VIA2, x, centre, VIA)
+            top.square(VIA2, x, centre, VIA)
             channel.stops[net].append(x)
     y_high = y_top if net in TOP_PORTS else max(stops) + 0.2
-    shape(METAL3, x - 0.2, min(stops) - 0.2, x + 0.2, y_high)
+    top.shape(METAL3, x - 0.2, min(stops) - 0.2, x + 0.2, y_high)
     if net in TOP_PORTS:
-        label(METAL3, net, x, y_top - 0.2)
+        top.label(METAL3, net, x, y_top - 0.2)
 
 # DROPS
 # Metal3 from each capacitor net's lower track down to its via stack.
 for net, x, stack_y in drops:
     centre = lower.tracks[net][0]
-    square(VIA2, x, centre, VIA)
+    top.square(VIA2, x, centre, VIA)
     lower.stops[net].append(x)
-    shape(METAL3, x - 0.2, stack_y, x + 0.2, centre + 0.2)
+    top.shape(METAL3, x - 0.2, stack_y, x + 0.2, centre + 0.2)
 
 # TRACKS
 for net in ("inp", "inn"):
@@ -375,14 +328,12 @@ for channel in channels:
 
 # PORTS
 for net in ("inp", "inn"):
-    label(METAL2, net, 0.1, lower.tracks[net][0])
+    top.label(METAL2, net, 0.1, lower.tracks[net][0])
 for net in ("det", "det_ref"):
-    label(METAL2, net, width - 0.1, lower.tracks[net][0])
-label(METAL3, "vss", VSS_PORT_X, bottom - 1.0)
+    top.label(METAL2, net, width - 0.1, lower.tracks[net][0])
+top.label(METAL3, "vss", VSS_PORT_X, bottom - 1.0)
 
 # Origin at the lower left corner.
-top.transform(db.Trans(db.Vector(0, -dbu(bottom - 1.2))))
+top.cell.transform(db.Trans(db.Vector(0, -dbu(bottom - 1.2))))
 
-out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/rectifier.gds"
-os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-layout.write(out)
+top.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/rectifier.gds")

@@ -1,11 +1,6 @@
-import os
 import sys
 
-KLAYOUT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
-sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+from draw import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2, Drawing
 
 # DEVICE SIZES
 # Width, length and fingers in um, the same as design/stageN.spice. Each main inverter is drawn
@@ -64,20 +59,6 @@ SIZES = STAGES[STAGE]
 RF_WIDTH, RF_LENGTH, RF_SEGMENTS = SIZES["rf"]
 rf_end = "in" if SIZES["switch"] == "out" else "out"
 
-# LAYERS
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-NWELL = (31, 0)
-PSD = (14, 0)
-PIN = {METAL2: (10, 2), METAL3: (30, 2)}
-TEXT = {METAL2: (10, 25), METAL3: (30, 25)}
-
 # PITCHES
 COLUMN_GAP = 0.42
 TRACK_WIDTH = 0.4
@@ -104,37 +85,7 @@ RISERS = {-1: ["inp", "vss", "outp", "vdd", "rfp", "vddi", "en_b"], 1: ["inn", "
 TWINS = {"inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp", "rfp": "rfn", "rfn": "rfp"}
 SUPPLIES = ("vss", "vdd", "vddi")
 
-
-def dbu(value):
-    return int(round(value * 200)) * 5
-
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell(STAGE)
-layers = {}
-
-
-def shape(layer, x1, y1, x2, y2):
-    if layer not in layers:
-        layers[layer] = layout.layer(*layer)
-    top.shapes(layers[layer]).insert(db.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
-
-
-def square(layer, x, y, size):
-    shape(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def place(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(dbu(x), dbu(y)))))
-
-
-def label(layer, net, x, y):
-    shape(PIN[layer], x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    if TEXT[layer] not in layers:
-        layers[TEXT[layer]] = layout.layer(*TEXT[layer])
-    top.shapes(layers[TEXT[layer]]).insert(db.Text(net, db.Trans(db.Point(dbu(x), dbu(y)))))
+top = Drawing(STAGE)
 
 
 class Channel:
@@ -173,33 +124,33 @@ class Channel:
             if any(left[1] + TRACK_SPACE > right[0] for left, right in zip(ends, ends[1:])):
                 raise ValueError(f"{' and '.join(nets)} overlap on their shared track")
             for x1, x2 in ends:
-                shape(METAL2, x1, centre - half, x2, centre + half)
+                top.shape(METAL2, x1, centre - half, x2, centre + half)
 
 
 def stub(x, y_from, channel, net, direction):
     centre, y_to = channel.reach(net, direction)
-    shape(METAL1, x - WIRE / 2, y_from, x + WIRE / 2, y_to)
-    square(VIA1, x, centre, VIA)
+    top.shape(METAL1, x - WIRE / 2, y_from, x + WIRE / 2, y_to)
+    top.square(VIA1, x, centre, VIA)
     channel.need(net, x)
 
 
 def transistor(model, w, l, ng, x, gate_edge, gate_up):
     """Place a MOS whose activ starts at x and meets gate_edge on its gate side, and draw the
     contacted gate bar there. Returns the stripe centres, the device centre and the far edge."""
-    cell = layout.create_cell(model[-4:], "SG13_dev", {"model": model, "w": f"{w}u", "l": f"{l}u", "ng": ng})
-    height = cell.bbox_per_layer(layout.layer(*ACTIV)).height() * layout.dbu
+    cell = top.pcell(model[-4:], {"model": model, "w": f"{w}u", "l": f"{l}u", "ng": ng})
+    height = cell.bbox_per_layer(top.layer(ACTIV)).height() * top.layout.dbu
     y = gate_edge - height if gate_up else gate_edge
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(dbu(x), dbu(y)))))
+    top.insert(cell, x, y)
     finger_pitch = l + 0.38
     stripes = [x + 0.15 + i * finger_pitch for i in range(ng + 1)]
     fingers = [x + 0.34 + i * finger_pitch for i in range(ng)]
     sign = 1 if gate_up else -1
     for finger in fingers:
-        shape(GATPOLY, finger, gate_edge, finger + l, gate_edge + sign * 0.48)
-        shape(CONT, finger + l / 2 - 0.08, gate_edge + sign * 0.25, finger + l / 2 + 0.08, gate_edge + sign * 0.41)
-    shape(GATPOLY, fingers[0] - 0.1, gate_edge + sign * 0.18, fingers[-1] + l + 0.1, gate_edge + sign * 0.48)
-    shape(METAL1, fingers[0] + l / 2 - WIRE / 2, gate_edge + sign * 0.20,
-          fingers[-1] + l / 2 + WIRE / 2, gate_edge + sign * 0.46)
+        top.shape(GATPOLY, finger, gate_edge, finger + l, gate_edge + sign * 0.48)
+        top.shape(CONT, finger + l / 2 - 0.08, gate_edge + sign * 0.25, finger + l / 2 + 0.08, gate_edge + sign * 0.41)
+    top.shape(GATPOLY, fingers[0] - 0.1, gate_edge + sign * 0.18, fingers[-1] + l + 0.1, gate_edge + sign * 0.48)
+    top.shape(METAL1, fingers[0] + l / 2 - WIRE / 2, gate_edge + sign * 0.20,
+              fingers[-1] + l / 2 + WIRE / 2, gate_edge + sign * 0.46)
     return stripes, (stripes[0] + stripes[-1]) / 2, gate_edge - sign * height
 
 
@@ -303,7 +254,7 @@ for x, (kind, n_nets, p_nets) in zip(column_x, columns):
             stub(stripe, far_edge + direction * 0.2, channel, net, -direction)
 
 # The PMOS columns stand closer than the pSD space, so one implant covers the whole row.
-shape(PSD, x_first - 0.18, p_foot - 0.3, x_last + 0.18, p_foot + tall_p + 0.3)
+top.shape(PSD, x_first - 0.18, p_foot - 0.3, x_last + 0.18, p_foot + tall_p + 0.3)
 
 # HEADER
 # The gate bar lies on the en_b track. Source stripes rise to the well tie and drain stripes to
@@ -313,22 +264,22 @@ stripes, centre, far_edge = transistor("sg13_lv_pmos", head_w, head_l, head_ng, 
 for i, stripe in enumerate(stripes):
     stub(stripe, far_edge - 0.2, supply if i % 2 == 0 else head_drain, "vdd" if i % 2 == 0 else "vddi", 1)
 for stripe in stripes[1:-1]:
-    square(VIA1, stripe, upper.centre("en_b"), VIA)
+    top.square(VIA1, stripe, upper.centre("en_b"), VIA)
 
 # SUBSTRATE AND WELL TIES
-place("ptap1", {"w": f"{2 * -x_outer + 1.0:.3f}u", "l": f"{tie_height}u"}, x_outer - 0.5, 0)
+top.place("ptap1", {"w": f"{2 * -x_outer + 1.0:.3f}u", "l": f"{tie_height}u"}, x_outer - 0.5, 0)
 for side in (-1, 1):
     for i in range(int((x_risers - x_outer) / 0.7)):
-        square(VIA1, side * (x_outer + 0.5 + 0.7 * i), lower.centre("vss"), VIA)
+        top.square(VIA1, side * (x_outer + 0.5 + 0.7 * i), lower.centre("vss"), VIA)
 well_width = x_last - x_first + 2 * 1.4
-place("ntap1", {"w": f"{well_width:.3f}u", "l": "1.0u"}, x_side_tie, well_tie)
+top.place("ntap1", {"w": f"{well_width:.3f}u", "l": "1.0u"}, x_side_tie, well_tie)
 for x in [x_side_tie + 0.5 + 0.7 * i for i in range(int((well_width - 1.0) / 0.7) + 1)]:
     if abs(x) > -head_x + 0.4:
-        square(VIA1, x, supply.centre("vdd"), VIA)
+        top.square(VIA1, x, supply.centre("vdd"), VIA)
 for x in (x_side_tie, x_last + 0.4):
-    place("ntap1", {"w": "1.0u", "l": f"{tall_p}u"}, x, p_foot)
+    top.place("ntap1", {"w": "1.0u", "l": f"{tall_p}u"}, x, p_foot)
     stub(x + 0.5, p_foot + tall_p - 0.2, upper, "vdd", 1)
-shape(NWELL, x_side_tie - 0.6, p_foot - 0.6, x_last + 1.4 + 0.6, well_tie + 1.6)
+top.shape(NWELL, x_side_tie - 0.6, p_foot - 0.6, x_last + 1.4 + 0.6, well_tie + 1.6)
 
 # FEEDBACK RESISTORS
 # Segments joined in a meander by Metal1 at their heads, so the chain starts and ends at the foot.
@@ -342,11 +293,11 @@ for side in (-1, 1):
     heads = []
     for j in range(RF_SEGMENTS):
         x = side * (-x_resistor + SEGMENT_PITCH * j) - (RF_WIDTH if side < 0 else 0)
-        place("rppd", {"w": f"{RF_WIDTH}u", "l": f"{segments[j]}u", "b": 0}, x, r_foot)
+        top.place("rppd", {"w": f"{RF_WIDTH}u", "l": f"{segments[j]}u", "b": 0}, x, r_foot)
         heads.append(x)
     for j in range(RF_SEGMENTS - 1):
         y = r_foot + segments[j] + 0.13 if j % 2 == 0 else r_foot - 0.43
-        shape(METAL1, min(heads[j], heads[j + 1]) + 0.02, y, max(heads[j], heads[j + 1]) + RF_WIDTH - 0.02, y + 0.3)
+        top.shape(METAL1, min(heads[j], heads[j + 1]) + 0.02, y, max(heads[j], heads[j + 1]) + RF_WIDTH - 0.02, y + 0.3)
     polarity = "p" if side < 0 else "n"
     stub(heads[0] + RF_WIDTH / 2, r_foot - 0.3, lower, rf_end + polarity, -1)
     stub(heads[-1] + RF_WIDTH / 2, r_foot - 0.3, lower, "rf" + polarity, -1)
@@ -365,7 +316,7 @@ for side, nets in RISERS.items():
             for row_nets, centre, _ in channel.rows:
                 if net in row_nets:
                     stops.append(centre)
-                    square(VIA2, x, centre, VIA)
+                    top.square(VIA2, x, centre, VIA)
                     channel.need(net, x)
         reaches.append((min(stops), max(stops)))
     for index, net in enumerate(nets):
@@ -375,7 +326,7 @@ for side, nets in RISERS.items():
             if max(inner_low, outer_low) < min(inner_high, outer_high):
                 low, high = min(low, max(inner_low, outer_low)), max(high, min(inner_high, outer_high))
         x = riser_x(side, index)
-        shape(METAL3, x - 0.2, low - 0.2, x + 0.2, high + 0.2)
+        top.shape(METAL3, x - 0.2, low - 0.2, x + 0.2, high + 0.2)
 
 # TRACKS
 lower.draw(x_outer)
@@ -385,10 +336,8 @@ for channel in channels[1:]:
 # PORTS
 for side, nets in ((-1, ("vss", "vdd", "en_b", "inp", "outp")), (1, ("inn", "outn"))):
     for net in nets:
-        label(METAL3, net, riser_x(side, RISERS[side].index(net)), gate.centre(net))
+        top.label(METAL3, net, riser_x(side, RISERS[side].index(net)), gate.centre(net))
 for net in ("en", "pre", "pre_b"):
-    label(METAL2, net, x_track + 0.3, gate.centre(net))
+    top.label(METAL2, net, x_track + 0.3, gate.centre(net))
 
-out = sys.argv[2] if len(sys.argv) > 2 else f"build/layout/{STAGE}.gds"
-os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-layout.write(out)
+top.write(sys.argv[2] if len(sys.argv) > 2 else f"build/layout/{STAGE}.gds")
