@@ -22,15 +22,15 @@ build: build/syn/sequencer.v build/syn/sequencer.spice build/syn/sequencer.vvp $
 # doc/strip_layout.png are generated here and committed.
 layout: $(LEAF_GDS) $(STRIP) doc/stage1_layout.png doc/strip_layout.png
 
-$(STAGE_GDS): build/layout/%.gds: layout/stage.py
+$(STAGE_GDS): build/layout/%.gds: layout/stage.py layout/draw.py
 	mkdir -p build/layout
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/stage.py $* $@
 
-$(CELL_GDS): build/layout/%.gds: layout/%.py
+$(CELL_GDS): build/layout/%.gds: layout/%.py layout/draw.py
 	mkdir -p build/layout
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/$*.py $@
 
-build/layout/ifchain.gds: layout/ifchain.py $(LEAF_GDS)
+build/layout/ifchain.gds: layout/ifchain.py layout/draw.py $(LEAF_GDS)
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/ifchain.py build/layout $@
 
 build/layout/ifchain.lef: build/layout/ifchain.gds layout/lef.tcl
