@@ -9,7 +9,8 @@ XMn vdd inn tail vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.
 * tail_ref as much as tail, which cancels the offset that a saturated slot leaves on the coupling
 * capacitors at slow_cold. The switches open in sleep, when the fifth stage's outputs collapse,
 * so the replica capacitors keep the awake level. They sit at the input end, so the resistor's own
-* capacitance also stays at that level.
+* capacitance also stays at that level. While pre is high XMrsp and XMrsn tie each replica gate to
+* its precharged input past the resistor, so an imbalance held from a saturated slot is cleared.
 XMlp inp en lpp vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small against 200 kohm, little charge on 0.1 pF
 XMlp_b inp en_b lpp vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ conducts near mid-rail at slow_cold, cancels the NMOS charge
 XMln inn en lpn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches XMlp
@@ -18,6 +19,8 @@ XRcmp lpp cmp vss rppd w=0.5u l=384u b=0 $ 200 kohm, light load on the fifth sta
 XRcmn lpn cmn vss rppd w=0.5u l=384u b=0 $ 200 kohm, matches Rcmp
 XClp cmp vss cap_cmim w=8.2u l=8.2u $ 0.1 pF, with the gate a corner near 6.5 MHz keeps the 26 MHz band edge off the replica
 XCln cmn vss cap_cmim w=8.2u l=8.2u $ matches XClp
+XMrsp inp pre cmp vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 2 ns against XClp at slow_cold, 100 mV falls below 1 mV within the 10 ns precharge
+XMrsn inn pre cmn vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches XMrsp
 
 * REPLICA PAIR
 XMrp vdd cmp tail_ref vss sg13_lv_nmos w=8u l=0.3u ng=2 ad=1.36e-12 as=2.72e-12 pd=8.68e-06 ps=1.736e-05 $ copy of XMp

@@ -12,6 +12,7 @@ SIZES = {
     ("pair", "n"): (4.0, 0.3, 1),
     ("low", "n"): (0.5, 0.3, 1),
     ("low", "p"): (0.5, 0.3, 1),
+    ("reset_replica", "n"): (1.0, 0.3, 1),
     ("switch", "n"): (2.0, 0.3, 1),
     ("switch", "p"): (4.0, 0.3, 1),
     ("reset_mid", "n"): (1.0, 0.13, 1),
@@ -33,12 +34,14 @@ SEGMENT_PITCH = 1.4
 # CHANNELS
 # Rows of horizontal Metal2, listed upwards. A row holds several nets where their stretches do
 # not meet: the input side's nets on the left and the filter's nets on the right, with each p
-# net mirrored by its n twin about the middle of the lower channel.
+# net mirrored by its n twin about the middle of the lower channel. pre crosses the pairs to reach
+# the replica resets, so it takes the lowest gate row alone. The en and rel row, empty over the
+# pairs, then keeps its edges 1.2 um from the nearest pair gate track.
 LOWER_ROWS = [(("vss",), 0.6), (("inn", "det_ref"), 0.4), (("lpn", "mid_ref"), 0.4), (("cmn", "sw_ref"), 0.4),
               (("cmp", "sw"), 0.4), (("lpp", "mid"), 0.4), (("inp", "det"), 0.4), (("vdd",), 0.4),
               (("tail_ref",), 0.4), (("tail",), 0.4)]
-GATE_ROWS = [(("en", "rel", "pre"), 0.4), (("inp",), 0.4), (("cmp",), 0.4), (("cmn",), 0.4), (("inn",), 0.4),
-             (("en_b", "rel_b"), 0.4)]
+GATE_ROWS = [(("pre",), 0.4), (("en", "rel"), 0.4), (("inp",), 0.4), (("cmp",), 0.4), (("cmn",), 0.4),
+             (("inn",), 0.4), (("en_b", "rel_b"), 0.4)]
 UPPER_ROWS = [(("inp", "lpp", "lpn", "inn", "tail", "sw", "sw_ref", "tail_ref"), 0.4)]
 TOP_PORTS = ["en", "en_b", "vdd", "rel", "rel_b", "tail", "tail_ref", "pre"]
 
@@ -57,6 +60,8 @@ columns = [
     ("lane", "en"), ("lane", "en_b"),
     ("low", ("en", "inp", "lpp"), ("en_b", "inp", "lpp")),
     ("low", ("en", "lpn", "inn"), ("en_b", "lpn", "inn")),
+    ("reset_replica", ("pre", "inp", "cmp"), None),
+    ("reset_replica", ("pre", "cmn", "inn"), None),
     ("lane", "cmp"), ("lane", "cmn"),
     ("pair", DUMMY, None),
 ]
@@ -82,13 +87,13 @@ columns += [
 SMALL_ROW_TOP = -2.2
 CAPS = [
     ("cmp", 14.0, 8.2, "small"), ("cmn", 23.4, 8.2, "small"),     # XClp, XCln
-    ("det", 43.0, 14.8, "small"), ("det_ref", 59.0, 14.8, "small"),   # XC2, XC2r
-    ("mid", 13.0, 31.6, "large"), ("mid_ref", 46.4, 31.6, "large"),   # XC1, XC1r
+    ("det", 45.8, 14.8, "small"), ("det_ref", 61.8, 14.8, "small"),   # XC2, XC2r
+    ("mid", 15.8, 31.6, "large"), ("mid_ref", 49.2, 31.6, "large"),   # XC1, XC1r
 ]
 STRAP_INSET = 1.3   # stack centre from the MIM's right edge, the strap inside every size's top plate
 STACK_RISE = 1.2    # stack centre above the MIM, its Metal5 clear of the plate
 PLATE = 0.6         # Metal5 beyond the MIM
-VSS_TABS = [17.0, 26.0, 50.0, 66.0]   # Metal5 from the small row's plates up to the substrate tie
+VSS_TABS = [17.0, 26.0, 52.8, 68.8]   # Metal5 from the small row's plates up to the substrate tie
 VSS_PORT_X = 40.0
 
 top = Drawing("rectifier")
