@@ -20,12 +20,12 @@ XMcross_nn outp outn vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p
 XMcross_pn outp outn vddi vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same ratio as the main inverter
 
 * BIAS FEEDBACK
-XRfp outp rfp vss rppd w=0.5u l=1154u b=0 $ 600 kohm with Cc2 or Cc3 puts the corner near 1 MHz
-XMfb_np rfp en inp vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ opens in sleep to keep the coupling charge
-XMfb_pp rfp en_b inp vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ conducts near mid-rail at slow_cold
-XRfn outn rfn vss rppd w=0.5u l=1154u b=0 $ matches the other side
-XMfb_nn rfn en inn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
-XMfb_pn rfn en_b inn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
+XRfp inp rfp vss rppd w=0.5u l=1154u b=0 $ 600 kohm with Cc2 or Cc3 puts the corner near 1 MHz
+XMfb_np rfp en outp vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ opens in sleep to keep the coupling charge
+XMfb_pp rfp en_b outp vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ conducts near mid-rail at slow_cold
+XRfn inn rfn vss rppd w=0.5u l=1154u b=0 $ matches the other side
+XMfb_nn rfn en outn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
+XMfb_pn rfn en_b outn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
 
 * PRECHARGE
 XMpre_np outp pre inp vss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ about 2 kohm at mid-rail at slow_cold, settles the coupling node within the precharge

@@ -36,7 +36,7 @@ STAGES = {
         "pre_n": (4.0, 0.3, 1),
         "pre_p": (8.0, 0.3, 1),
         "rf": (0.5, 769.2, 24),   # 32.05 um segments, no taller than the devices
-        "switch": "in",
+        "switch": "out",
     },
     "stage3": {
         "head": (10.0, 0.13, 2),
@@ -51,7 +51,7 @@ STAGES = {
         "pre_n": (3.0, 0.3, 1),
         "pre_p": (6.0, 0.3, 1),
         "rf": (0.5, 1154.0, 26),  # 44.385 and 44.38 um segments, keeps the cell as narrow as stage1
-        "switch": "in",
+        "switch": "out",
     },
 }
 STAGE = sys.argv[1]
