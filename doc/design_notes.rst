@@ -310,6 +310,31 @@ Drawn slip that LVS catches
     strip, so it was a layout fault, not a circuit one. The kept fault types the same length in
     the netlist and in the layout script, so LVS matches and only the simulation sees it.
 
+Saturated slot held by the replica
+    With the F4 switches the replica capacitors also held what a saturating slot left on them,
+    about 100 mV between cmp and cmn at slow_cold, into the next slot. The empty slot after the
+    saturating pulse read 12 mV and one symbol decoded wrongly (overload bench at slow_cold on the
+    extracted strip, commit 4c05b83). Fix: an NMOS switch on pre from each stage5 output straight
+    to its replica capacitor, so both start every slot at the precharged output. The same bench
+    then read no errors, margins of 8.0 and 4.7 mV and an empty slot of -1.0 mV.
+
+Start-up at slow_cold on the extracted strip
+    The whole strip extracted started in 44.1 ns at slow_cold (14.4 ns at tt, 14.6 ns at
+    fast_hot, whole signoff run of commit 4c05b83). The output common mode stayed about 20 mV above
+    the awake strip's from 25 to 45 ns. A run with every stage node saved showed the inputs of
+    stage3 and stage5 still 4 to 5 mV of common mode off their awake level when the precharge
+    released, and the chain's common-mode gain carried that to the output. Attempts, each the
+    startup bench at slow_cold on the extracted strip:
+
+    - Rf switch at the output end of Rf in stage2 and stage3, as stage1 has it, so the drawn Rf
+      wiring no longer discharges to the collapsed output in sleep: 23.4 ns, with the output
+      common mode within 15 mV, and the 26 MHz envelope the last to settle. Kept.
+    - Precharge gates of stage2 and stage3 twice as wide on top of that: 57.6 ns at slow_cold and
+      18.2 ns at tt. The input error at the release did not shrink, because the inputs follow
+      their precharged outputs within 1.3 mV and the outputs themselves sit 4 mV off. Dropped.
+
+    The row stays missed at slow_cold and is listed in signoff/pending.
+
 Supply resistance of the buses
     The extraction is capacitance only, so the drop along the supply buses is not simulated. The
     first buses were 1.2 um of Metal4 over 450 um, about 33 ohm at about 88 mohm/sq, so
