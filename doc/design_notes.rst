@@ -333,7 +333,10 @@ Start-up at slow_cold on the extracted strip
       18.2 ns at tt. The input error at the release did not shrink, because the inputs follow
       their precharged outputs within 1.3 mV and the outputs themselves sit 4 mV off. Dropped.
 
-    The row stays missed at slow_cold and is listed in signoff/pending.
+    The replica reset of the overload fix above, which switches each stage5 output to its replica
+    capacitor while pre is high, then moved slow_cold to 38.1 ns (worst at 50 MHz) in the CI run
+    of 74454dd, with tt at 16.1 ns and fast_hot at 15.2 ns. The row stays missed at slow_cold and
+    is listed in signoff/pending.
 
 Supply resistance of the buses
     The extraction is capacitance only, so the drop along the supply buses is not simulated. The

@@ -446,3 +446,58 @@ fault, the control sequence or the plate orientation.
      - design note
      - Recorded in the README and the design notes with its cause.
      - strip area from signoff
+
+Review of the later changes while drawing
+-----------------------------------------
+
+Two circuit changes came after that review: the Rf switch moved to the output end of Rf in stage2
+and stage3, and the replica reset switches on pre. A second fresh reviewer, with the specification
+and the updated summary only, worked them through with small ngspice runs of its own (the stage5
+output as an ideal source, one slot and five slots with sleep leakage). No fault was shown in the
+moved Rf switch (the resistor follows the input in sleep, 33 to 53 kohm of switch at slow_cold, its
+charge cleared by the precharge), in the removal of a 100 mV replica imbalance by 95 ns, or in
+the p/n matching of the reset switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - what was done
+     - covered by
+   * - L1
+     - Start-up at slow_cold reads 23.4 ns with the moved switch and 38.1 ns with the replica
+       reset, against 20 ns.
+     - blocks the start-up row
+     - The row is listed in signoff/pending with its attempts. An equalizing switch between the two
+       replica gates, which leaves the stage5 outputs alone, was tried (design notes).
+     - startup bench at slow_cold
+   * - L2
+     - The NMOS-only reset leaves its channel charge on the replica gates at the release, -6 to
+       -7 mV at 20 ns and -2 to -3 mV at 40 ns in the reviewer's proxy.
+     - risk
+     - Not changed. It repeats in every slot, and the held empty slot reads -0.23 to -1.04 mV at
+       the three corners on the extracted strip. A transmission gate (a PMOS on pre_b) would
+       need a new rectifier port.
+     - ppm bench (empty_mv)
+   * - L3
+     - The reset NMOS has no headroom if the stage5 output common mode sits high (316 kohm at
+       0.65 V at slow_cold).
+     - risk
+     - Not changed. The stage5 output sits at 0.49 V at slow_cold on the extracted strip, where
+       the proxy gives about 16 kohm.
+     - overload bench at slow_cold
+   * - L4
+     - The equalizing variant keeps the replica common mode from the slot before, which sleep
+       leakage drains (19 mV at fast_hot).
+     - risk (variant)
+     - See the design notes on the variant.
+     - startup and overload benches
+   * - L5
+     - At fast_hot the replica capacitors still fall about 50 mV in sleep through the switches'
+       leakage, so the F4 hold is partial there. The reset restores them within the precharge.
+     - design note
+     - Recorded. The empty slot reads -1.04 mV at fast_hot.
+     - ppm bench (empty_mv)

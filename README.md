@@ -51,60 +51,92 @@ the coupling pairs between them, which leave the row half empty around each capa
 
 ## Results
 
-The figures below come from `make test` as `.ci/run` ran it on a clean clone of commit 908eab2
-on 2026-12-20 (16 minutes on 8 cores, of which the spec check took 733 s). Both configurations
-signed off: `signoff/ifchain.toml` and `signoff/stage1.toml` each ended with SIGNOFF PASS. stage1
-is simulated from its extracted layout (capacitance only) and every other block from its schematic
-with junction areas and estimated wire loads. signoff's own table labels the chain figures
-"schematic", because most blocks are, while the run decks' cell netlists hold Magic's extraction
-of stage1. The datasheet's table is generated from the same run.
+The figures below come from `make test` as `.ci/run` ran it on a clean clone of commit 74454dd
+on 2026-12-20 (27.7 minutes on 8 cores, exit 0). `signoff/strip.toml` and `signoff/stage1.toml`
+ended with SIGNOFF PASS. `signoff/ifchain.toml` ended with SIGNOFF OPEN: every row is met at every
+corner except start-up at slow_cold, which is listed in `signoff/pending` with its three attempts.
+Every chain figure comes from the whole strip simulated from its extraction (capacitance only).
+signoff's table labels the current, reset and model rows "on the schematic", because those benches
+also simulate kit cells or schematic blocks (the sequencer's kit-cell netlist, the rectifier block
+of the model fit) beside the extracted strip. The datasheet's table is generated from the same run.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 | --- | --- | --- | --- | --- | --- |
-| gain, 26 to 74 MHz, from the source EMF to the rectifier input | at least 34 dB | 42.6 dB | 40.6 dB | 41.7 dB | stage1 extracted |
-| start-up, slot 3, worst of 26, 50 and 74 MHz | at most 20 ns | 12.1 ns | 13.7 ns | 11.9 ns | stage1 extracted |
-| input noise, 26 to 74 MHz (.noise estimate, awake) | at most 6 nV/rtHz | 3.82 | 4.52 | 3.93 | stage1 extracted |
-| offset at the rectifier input, 3 sigma of 30 samples | within 50 mV | -10.2 to 10.7 mV | | | stage1 extracted |
-| detection, 1 mV at 26 MHz | at least 3 mV | 23.6 mV | 25.0 mV | 15.0 mV | stage1 extracted |
-| detection, 1 mV at 74 MHz | at least 3 mV | 17.3 mV | 11.3 mV | 12.6 mV | stage1 extracted |
-| PPM symbols decoded wrongly | 0 | 0 | 0 | 0 | stage1 extracted |
-| average supply current, sequencer included | at most 220 uA | 202 uA | | | stage1 extracted |
-| latch margin, worst stage | at least 6 dB | 13.5 dB | 13.4 dB | 13.8 dB | stage1 extracted |
-| model against transistors, gain at 50 MHz | at most 1 dB | 0.17 dB | | | model |
+| gain, 26 to 74 MHz, from the source EMF to the rectifier input | at least 34 dB | 42.8 dB | 39.6 dB | 42.3 dB | whole strip extracted |
+| start-up, slot 3, worst of 26, 50 and 74 MHz | at most 20 ns | 16.1 ns | 38.1 ns, missed | 15.2 ns | whole strip extracted |
+| input noise, 26 to 74 MHz (.noise estimate, awake) | at most 6 nV/rtHz | 3.75 | 4.45 | 3.85 | whole strip extracted |
+| offset at the rectifier input, 3 sigma of 30 samples | within 50 mV | -7.5 to 6.4 mV | | | whole strip extracted |
+| detection, 1 mV at 26 MHz | at least 3 mV | 27.3 mV | 25.5 mV | 19.6 mV | whole strip extracted |
+| detection, 1 mV at 74 MHz | at least 3 mV | 17.9 mV | 10.3 mV | 14.4 mV | whole strip extracted |
+| PPM symbols decoded wrongly | 0 | 0 | 0 | 0 | whole strip extracted |
+| average supply current, sequencer included | at most 220 uA | 203 uA | | | whole strip extracted, kit-cell sequencer |
+| latch margin, worst stage | at least 6 dB | 13.4 dB | 13.3 dB | 13.6 dB | whole strip extracted |
+| model against transistors, gain at 50 MHz | at most 1 dB | 0.04 dB | | | model |
 | sequencer testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL and gates, Icarus |
 | sequencer routing and DRC violations | 0 | 0 | | | OpenROAD flow |
 | sequencer worst slack, slow and fast corners, 5% derate | at least 0 ns | 0.41 ns (slow), 0.15 ns (fast) | | | OpenROAD flow |
-| symbols decoded wrongly after a saturating pulse (project row) | 0 | 0 | 0 | 0 | stage1 extracted |
+| symbols decoded wrongly after a saturating pulse (project row) | 0 | 0 | 0 | 0 | whole strip extracted |
 | rel after a reset 97 ns into a slot (project row) | at most 100 mV | 2.4 mV | 1.9 mV | 2.7 mV | kit-cell sequencer |
-| start-up at tt (stretch) | at most 10 ns | 12.1 ns, missed | | | stage1 extracted |
-| model noise against .noise (stretch) | at most 1 dB | 0.006 dB | | | model |
+| strip gain, drawn strip alone | at least 34 dB | 42.8 dB | 39.6 dB | 42.3 dB | whole strip extracted |
+| start-up at tt (stretch) | at most 10 ns | 16.1 ns, missed | | | whole strip extracted |
+| model noise against .noise (stretch) | at most 1 dB | 0.04 dB | | | model |
 | 64-slot packets at 300 uV, 26 and 74 MHz (stretch) | 0 errors | 0, 0 | | | model |
 
-`signoff run signoff/stage1.toml` in the same run gave zero DRC errors, an LVS match, 5903 um2 and
-a latch margin on the extracted stage1 of 13.54 dB at tt, 13.46 dB at slow_cold and 13.80 dB at
-fast_hot. The four planted faults were caught: swapped control inverters in stage2 (stability
-row), a 5 pF wire load on one stage3 output (model row), rel released on the rising clock edge
-(testbench row) and stage1's cross-coupled gates drawn to their own drains (LVS).
+`signoff run signoff/strip.toml` in the same run gave zero DRC errors, an LVS match (203 devices,
+10 ports), a LEF abstract that agrees with the layout, 65,465 um2 and 3,475 fF of extracted wiring.
+`signoff run signoff/stage1.toml` gave zero DRC errors, an LVS match, 6,262 um2 and a latch margin
+of 13.30 dB worst. The four planted faults were caught: stage2's control inverters swapped in the
+netlist and the layout together (stability row, -8.9 dB), stage3's p-side Rf typed 23.08 um for
+1154 um in the netlist and the layout together (model row, 2.20 dB), rel released on the rising
+clock edge (testbench row) and stage1's cross-coupled gates drawn to their own drains (LVS).
 
 Further figures printed by the same run:
 
 | figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| start-up at 26 / 50 / 74 MHz | 12.1 / 11.7 / 11.6 ns | 13.7 / 10.8 / 10.9 ns | 11.9 / 11.8 / 11.8 ns |
-| cold start, slot 1 | 56.1 ns | 100 (not settled) | 18.6 ns |
-| common-mode gain at 50 MHz (output over input common mode) | 22.4 dB | 23.7 dB | 20.6 dB |
-| supply gain at 50 MHz (output common mode over vdd) | 14.6 dB | 16.3 dB | 13.1 dB |
-| overload margin, empty slot first / pulse slot first | 18.7 / 16.1 mV | 9.8 / 9.9 mV | 13.4 / 11.9 mV |
-| stage1 input droop in sleep / left at the release | 1.5 / -0.07 mV | 0.9 / -0.14 mV | 23.0 / -0.08 mV |
-| stage1 share of the input noise | 73% | 71% | 71% |
+| start-up at 26 / 50 / 74 MHz | 16.1 / 13.6 / 13.0 ns | 23.6 / 38.1 / 13.7 ns | 15.2 / 13.6 / 13.1 ns |
+| cold start, slot 1 | 58.9 ns | 100 (not settled) | 32.3 ns |
+| empty slot, det - det_ref | -0.38 mV | -0.23 mV | -1.04 mV |
+| common-mode gain at 50 MHz (output over input common mode) | 22.5 dB | 22.9 dB | 21.2 dB |
+| supply gain at 50 MHz (output common mode over vdd) | 14.8 dB | 15.6 dB | 13.7 dB |
+| overload margin, empty slot first / pulse slot first | 18.2 / 17.9 mV | 11.5 / 7.4 mV | 14.3 / 14.7 mV |
+| stage1 input droop in sleep / left at the release | 1.5 / 0.00 mV | 0.9 / -0.10 mV | 23.2 / -0.05 mV |
 
-The startup bench is the longest of the transistor benches, at about 4 minutes a corner, because
-it runs seven 3-slot transients. The cold start is why the first three slots after power-up are
-not valid. A common-mode step of the mixer while the strip is awake is not tolerated (design
-notes). With the worst of the 30 mismatch seeds, ppm at four IF phases reads a lowest rise of
-14.1 mV at tt, 8.9 mV at slow_cold and 11.0 mV at fast_hot (`doc/runs/ppm_worst_offset.txt`).
-Every row holds at the five crossed corners of `doc/runs/crossed_corners.txt`. What is not met or
-not built yet is listed, with its reason, in `signoff/pending`, which `make test` prints.
+The cold start is why the first three slots after power-up are not valid. A common-mode step of
+the mixer while the strip is awake is not tolerated (design notes). Per-stage noise shares need
+the stage hierarchy, which the flat extracted strip does not keep, so `make noise-shares` takes
+them on the schematic.
+
+### Run time
+
+`make test` prints each bench's run time after the signoff runs, from the run folders: the CPU
+time is the sum of its ngspice runs (each on one thread), and the wall time runs from its first
+start to its last end. In the CI run of 74454dd (the corners and samples run side by side on 8
+cores, with two recording runs of this section sharing the machine at the lowest priority):
+
+| bench | runs | CPU s | wall s | one run at tt, s (extracted strip, 74454dd) | one run at tt, s (stage1 extracted, ae2cc8d) |
+| --- | --- | --- | --- | --- | --- |
+| ac | 3 | 27 | 10 | 9 | 16 |
+| noise | 3 | 82 | 32 | 29 | 6 |
+| stability | 3 | 58 | 58 | 21 | 3 |
+| startup | 3 | 3341 | 1121 | 1104 | 472 |
+| offset | 30 | 1074 | 241 | 36 | 61 |
+| ppm | 3 | 1137 | 389 | 378 | 152 |
+| current | 1 | 644 | 644 | 644 | 447 |
+| overload | 3 | 780 | 310 | 260 | 103 |
+| reset | 3 | 354 | 215 | 128 | 110 |
+| model | 1 | 363 | 363 | 363 | 197 |
+| seq | 1 | 26 | 26 | not a transistor bench | |
+| flow | 1 | 173 | 173 | not a transistor bench | |
+
+The older figures come from `signoff sim` of commit ae2cc8d at tt on the same machine, with the
+recording runs also going on, and the offset run there is one sample with the old 200 ps step.
+The spec check of `signoff/ifchain.toml` took 1,126 s and its faults 348 s. On the extracted strip
+the transient benches run two to two and a half times longer (startup 2.3, ppm 2.5, overload 2.5)
+with KLU, and the default solver would have made them about nine times longer (design notes). The
+noise bench keeps the default solver and runs about five times longer. The stability bench now runs
+ten small analyses instead of two. The offset bench is shorter than before, since its step may
+grow in sleep, and the ac bench is faster with KLU.
 
 ## Other targets
 
