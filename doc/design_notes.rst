@@ -335,8 +335,14 @@ Start-up at slow_cold on the extracted strip
 
     The replica reset of the overload fix above, which switches each stage5 output to its replica
     capacitor while pre is high, then moved slow_cold to 38.1 ns (worst at 50 MHz) in the CI run
-    of 74454dd, with tt at 16.1 ns and fast_hot at 15.2 ns. The row stays missed at slow_cold and
-    is listed in signoff/pending.
+    of 74454dd, with tt at 16.1 ns and fast_hot at 15.2 ns. A trial that replaced the two reset
+    switches by one NMOS on pre between the two replica gates, which removes the imbalance and
+    leaves the stage5 outputs alone, read 23.4 ns at slow_cold with no overload error there
+    (margins 5.8 and 12.9 mV, an empty slot of 5.2 mV after the saturating pulse), in
+    ``signoff sim`` runs of branch rect3. It was not taken into this commit, because the other
+    corners and the recorded runs could not be repeated on it in the time left, and the second
+    review (L4) expects its replica common mode to drain in sleep at fast_hot. The row stays
+    missed at slow_cold and is listed in signoff/pending.
 
 Supply resistance of the buses
     The extraction is capacitance only, so the drop along the supply buses is not simulated. The

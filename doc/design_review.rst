@@ -472,7 +472,8 @@ the p/n matching of the reset switches.
        reset, against 20 ns.
      - blocks the start-up row
      - The row is listed in signoff/pending with its attempts. An equalizing switch between the two
-       replica gates, which leaves the stage5 outputs alone, was tried (design notes).
+       replica gates, which leaves the stage5 outputs alone, read 23.4 ns at slow_cold with the
+       overload row met there, and is recorded as the next change to take (design notes).
      - startup bench at slow_cold
    * - L2
      - The NMOS-only reset leaves its channel charge on the replica gates at the release, -6 to
@@ -493,8 +494,9 @@ the p/n matching of the reset switches.
      - The equalizing variant keeps the replica common mode from the slot before, which sleep
        leakage drains (19 mV at fast_hot).
      - risk (variant)
-     - See the design notes on the variant.
-     - startup and overload benches
+     - Not taken yet. The variant was run at slow_cold only, and fast_hot must be run before it
+       replaces the reset switches.
+     - startup and overload benches at fast_hot
    * - L5
      - At fast_hot the replica capacitors still fall about 50 mV in sleep through the switches'
        leakage, so the F4 hold is partial there. The reset restores them within the precharge.
