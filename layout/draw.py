@@ -71,6 +71,26 @@ class Drawing:
         self.insert(cell, x, y)
         return cell
 
+    def mos(self, model, w, l, ng, x, gate_edge, gate_up, wire=0.26):
+        """Place a MOS whose activ starts at x and meets gate_edge on its gate side, and draw the
+        contacted gate bar there. Returns the stripe centres, the device centre and the far edge."""
+        cell = self.pcell(model[-4:], {"model": model, "w": f"{w}u", "l": f"{l}u", "ng": ng})
+        height = cell.bbox_per_layer(self.layer(ACTIV)).height() * self.layout.dbu
+        y = gate_edge - height if gate_up else gate_edge
+        self.insert(cell, x, y)
+        finger_pitch = l + 0.38
+        stripes = [x + 0.15 + i * finger_pitch for i in range(ng + 1)]
+        fingers = [x + 0.34 + i * finger_pitch for i in range(ng)]
+        sign = 1 if gate_up else -1
+        for finger in fingers:
+            self.shape(GATPOLY, finger, gate_edge, finger + l, gate_edge + sign * 0.48)
+            self.shape(CONT, finger + l / 2 - 0.08, gate_edge + sign * 0.25, finger + l / 2 + 0.08,
+                       gate_edge + sign * 0.41)
+        self.shape(GATPOLY, fingers[0] - 0.1, gate_edge + sign * 0.18, fingers[-1] + l + 0.1, gate_edge + sign * 0.48)
+        self.shape(METAL1, fingers[0] + l / 2 - wire / 2, gate_edge + sign * 0.20,
+                   fingers[-1] + l / 2 + wire / 2, gate_edge + sign * 0.46)
+        return stripes, (stripes[0] + stripes[-1]) / 2, gate_edge - sign * height
+
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.layout.write(path)

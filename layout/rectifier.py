@@ -2,8 +2,7 @@ import sys
 
 import klayout.db as db
 
-from draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, PSD, TOPMETAL1, VIA1, VIA2,
-                  Drawing, dbu)
+from draw import METAL1, METAL2, METAL3, METAL5, NWELL, PSD, TOPMETAL1, VIA1, VIA2, Drawing, dbu
 
 # DEVICE SIZES
 # Width, length and fingers in um, as in design/rectifier.spice. The detector and replica pairs
@@ -135,26 +134,6 @@ def stub(x, y_from, channel, net, direction):
     channel.stops[net].append(x)
 
 
-def transistor(model, w, l, ng, x, gate_edge, gate_up):
-    """Place a MOS whose activ starts at x and meets gate_edge on its gate side, and draw the
-    contacted gate bar there. Returns the stripe centres, the device centre and the far edge."""
-    cell = top.pcell(model[-4:], {"model": model, "w": f"{w}u", "l": f"{l}u", "ng": ng})
-    height = cell.bbox_per_layer(top.layer(ACTIV)).height() * top.layout.dbu
-    y = gate_edge - height if gate_up else gate_edge
-    top.insert(cell, x, y)
-    finger_pitch = l + 0.38
-    stripes = [x + 0.15 + i * finger_pitch for i in range(ng + 1)]
-    fingers = [x + 0.34 + i * finger_pitch for i in range(ng)]
-    sign = 1 if gate_up else -1
-    for finger in fingers:
-        top.shape(GATPOLY, finger, gate_edge, finger + l, gate_edge + sign * 0.48)
-        top.shape(CONT, finger + l / 2 - 0.08, gate_edge + sign * 0.25, finger + l / 2 + 0.08, gate_edge + sign * 0.41)
-    top.shape(GATPOLY, fingers[0] - 0.1, gate_edge + sign * 0.18, fingers[-1] + l + 0.1, gate_edge + sign * 0.48)
-    top.shape(METAL1, fingers[0] + l / 2 - WIRE / 2, gate_edge + sign * 0.20,
-              fingers[-1] + l / 2 + WIRE / 2, gate_edge + sign * 0.46)
-    return stripes, (stripes[0] + stripes[-1]) / 2, gate_edge - sign * height
-
-
 def footprint(kind):
     if kind == "lane":
         return LANE
@@ -205,7 +184,7 @@ for x, (kind, *nets) in zip(column_x, columns):
         w, l, ng = SIZES[(kind, polarity)]
         gate_up = polarity == "n"
         gate_edge = n_top if gate_up else p_foot
-        stripes, centre, far_edge = transistor(f"sg13_lv_{polarity}mos", w, l, ng, x, gate_edge, gate_up)
+        stripes, centre, far_edge = top.mos(f"sg13_lv_{polarity}mos", w, l, ng, x, gate_edge, gate_up)
         gate_net, *stripe_nets = device_nets
         direction = 1 if gate_up else -1
         if device_nets == DUMMY:

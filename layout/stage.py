@@ -1,6 +1,6 @@
 import sys
 
-from draw import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2, Drawing
+from draw import METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2, Drawing
 
 # DEVICE SIZES
 # Width, length and fingers in um, the same as design/stageN.spice. Each main inverter is drawn
@@ -134,26 +134,6 @@ def stub(x, y_from, channel, net, direction):
     channel.need(net, x)
 
 
-def transistor(model, w, l, ng, x, gate_edge, gate_up):
-    """Place a MOS whose activ starts at x and meets gate_edge on its gate side, and draw the
-    contacted gate bar there. Returns the stripe centres, the device centre and the far edge."""
-    cell = top.pcell(model[-4:], {"model": model, "w": f"{w}u", "l": f"{l}u", "ng": ng})
-    height = cell.bbox_per_layer(top.layer(ACTIV)).height() * top.layout.dbu
-    y = gate_edge - height if gate_up else gate_edge
-    top.insert(cell, x, y)
-    finger_pitch = l + 0.38
-    stripes = [x + 0.15 + i * finger_pitch for i in range(ng + 1)]
-    fingers = [x + 0.34 + i * finger_pitch for i in range(ng)]
-    sign = 1 if gate_up else -1
-    for finger in fingers:
-        top.shape(GATPOLY, finger, gate_edge, finger + l, gate_edge + sign * 0.48)
-        top.shape(CONT, finger + l / 2 - 0.08, gate_edge + sign * 0.25, finger + l / 2 + 0.08, gate_edge + sign * 0.41)
-    top.shape(GATPOLY, fingers[0] - 0.1, gate_edge + sign * 0.18, fingers[-1] + l + 0.1, gate_edge + sign * 0.48)
-    top.shape(METAL1, fingers[0] + l / 2 - WIRE / 2, gate_edge + sign * 0.20,
-              fingers[-1] + l / 2 + WIRE / 2, gate_edge + sign * 0.46)
-    return stripes, (stripes[0] + stripes[-1]) / 2, gate_edge - sign * height
-
-
 # COLUMNS
 # Each column holds an NMOS under a PMOS. The p-side devices stand left of the axis and their
 # n-side twins mirror them on the right. Nets are (gate, left stripe, right stripe). The precharge
@@ -244,7 +224,7 @@ for x, (kind, n_nets, p_nets) in zip(column_x, columns):
         model = f"sg13_lv_{polarity}mos"
         gate_up = polarity == "n"
         gate_edge = n_top if gate_up else p_foot
-        stripes, centre, far_edge = transistor(model, w, l, ng, x, gate_edge, gate_up)
+        stripes, centre, far_edge = top.mos(model, w, l, ng, x, gate_edge, gate_up)
         gate_net, *stripe_nets = nets
         stripe_nets = [stripe_nets[i % 2] for i in range(ng + 1)]
         direction = 1 if gate_up else -1
@@ -260,7 +240,7 @@ top.shape(PSD, x_first - 0.18, p_foot - 0.3, x_last + 0.18, p_foot + tall_p + 0.
 # The gate bar lies on the en_b track. Source stripes rise to the well tie and drain stripes to
 # their own vddi track, since they would otherwise meet the PMOS stripes on the upper vddi track.
 head_x = -(head_ng * (head_l + 0.38) + 0.3) / 2
-stripes, centre, far_edge = transistor("sg13_lv_pmos", head_w, head_l, head_ng, head_x, head_foot, False)
+stripes, centre, far_edge = top.mos("sg13_lv_pmos", head_w, head_l, head_ng, head_x, head_foot, False)
 for i, stripe in enumerate(stripes):
     stub(stripe, far_edge - 0.2, supply if i % 2 == 0 else head_drain, "vdd" if i % 2 == 0 else "vddi", 1)
 for stripe in stripes[1:-1]:
