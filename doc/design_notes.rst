@@ -339,7 +339,7 @@ Start-up at slow_cold on the extracted strip
     switches by one NMOS on pre between the two replica gates, which removes the imbalance and
     leaves the stage5 outputs alone, read 23.4 ns at slow_cold with no overload error there
     (margins 5.8 and 12.9 mV, an empty slot of 5.2 mV after the saturating pulse), in
-    ``signoff sim`` runs of branch rect3. It was not taken into this commit, because the other
+    ``signoff sim`` runs of a trial copy. It was not taken into this commit, because the other
     corners and the recorded runs could not be repeated on it in the time left, and the second
     review (L4) expects its replica common mode to drain in sleep at fast_hot. The row stays
     missed at slow_cold and is listed in signoff/pending.
