@@ -354,25 +354,28 @@ Crossed corners
 ---------------
 
 ``make crossed-corners`` ran the ac, noise, stability, startup, ppm and overload benches once at
-five crossings of the specification's ranges, with stage1 extracted, on the design of commit
-588256c (main inverters of 8 fingers), and recorded them in ``doc/runs/crossed_corners.txt``.
-The locked corners are unchanged.
+five crossings of the specification's ranges, on the extracted strip of commit 74454dd, and
+recorded them in ``doc/runs/crossed_corners.txt``. That run shared the machine at the lowest
+priority, so its startup runs and one noise run passed signoff's 30-minute limit, and those two
+benches were run again on their own (recorded in the same file). The locked corners are unchanged.
 
 =================  ========  ========  ==========  ==========  ==========  ========  ============
 corner             gain dB   startup   noise       rise 26     rise 74     latch dB  overload
                              ns        nV/rtHz     mV          mV                    margin mV
 =================  ========  ========  ==========  ==========  ==========  ========  ============
-ss 1.08 V 85 C     40.1      13.8      5.35        17.5        8.0         13.5      7.1
-ff 1.08 V 85 C     41.1      12.5      4.44        14.9        10.9        13.6      10.6
-ff 1.32 V -20 C    43.3      11.6      2.94        23.7        21.7        13.5      20.8
-ss, fast passives  39.9      13.4      4.63        21.0        10.3        13.5      8.7
-ff, slow passives  42.5      11.9      3.82        18.6        14.5        13.6      12.2
+ss 1.08 V 85 C     39.6      22.9      5.26        18.8        7.7         13.4      6.7
+ff 1.08 V 85 C     41.5      17.8      4.34        19.1        12.1        13.5      12.0
+ff 1.32 V -20 C    43.9      13.2      not run     29.7        24.0        13.4      23.9
+ss, fast passives  38.9      22.2      4.55        23.5        9.6         13.4      7.6
+ff, slow passives  43.0      14.0      3.75        22.2        16.0        13.5      15.9
 =================  ========  ========  ==========  ==========  ==========  ========  ============
 
-Every row holds at every crossing and no symbol is decoded wrongly. The noise at ss, 1.08 V, 85 C
-read 6.40 nV/rtHz with the earlier stage1 of 6 fingers, and the wider stage1 brought it to
-5.35 nV/rtHz (design failures above). The overload margin is lowest there (7.1 mV, pulse slot
-first).
+Every detection, noise, stability and overload figure holds at the crossings that ran, and no
+symbol is decoded wrongly. Start-up misses 20 ns at the two ss crossings (22.9 and 22.2 ns), as it
+does at slow_cold. The noise run at ff, 1.32 V, -20 C did not finish within 30 minutes twice: its
+operating point under the default solver, which the .noise analyses keep, kept stepping with
+warnings from the rppd model's voltage range. That corner's noise is not known on the extracted
+strip.
 
 Open items
 ----------

@@ -107,6 +107,14 @@ the mixer while the strip is awake is not tolerated (design notes). Per-stage no
 the stage hierarchy, which the flat extracted strip does not keep, so `make noise-shares` takes
 them on the schematic.
 
+With the worst of the 30 mismatch seeds (seed 1, -5.7 mV), ppm at four IF phases reads a lowest
+rise of 15.1 mV at tt, 7.9 mV at slow_cold and 13.0 mV at fast_hot, with no symbol decoded wrongly
+(`doc/runs/ppm_worst_offset.txt`, `make ppm-worst-offset` on the extracted strip of 74454dd).
+At the five crossed corners of `doc/runs/crossed_corners.txt` every detection, noise,
+stability and overload figure that ran holds, start-up misses 20 ns at the two ss crossings (22.9
+and 22.2 ns), and the noise run at ff, 1.32 V, -20 C did not finish within signoff's 30 minutes. What is not met or not built yet is listed, with its reason, in
+`signoff/pending`, which `make test` prints.
+
 ### Run time
 
 `make test` prints each bench's run time after the signoff runs, from the run folders: the CPU
