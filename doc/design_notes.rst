@@ -382,9 +382,15 @@ Open items
 
 - The rectifier filter settles to 98% in 75 to 76 ns at slow_cold, just over the 75 ns window,
   and leaves about 20% peak-to-peak ripple at 26 MHz in a block run at tt (first cut).
-- Stage3 and stage4 poles are about 240 MHz at tt (ac bench), below the 300 MHz aimed at for
-  slow_cold.
+- On the extracted strip the stage3 and stage4 poles are 267 and 234 MHz at tt and 145 and
+  130 MHz at slow_cold (ac bench, CI run of 74454dd), below the 300 MHz aimed at for slow_cold.
 - The mirror tails leak up to 16 nA each in sleep at fast_hot (first cut).
+- Start-up misses 20 ns at slow_cold (38.1 ns) and at the two ss crossings, listed in
+  signoff/pending. The equalizing replica switch (23.4 ns at slow_cold) is the next change to
+  take, after a run at fast_hot.
+- The drop along the supply buses is not simulated, because the extraction is capacitance only.
+- The rectifier tail current is quoted at 0.3 to 0.4 V of drain voltage, and its tail sits lower
+  at slow_cold (review finding K6).
 - The strip is 0.065 mm^2 against the plan's 0.05 mm^2. Each coupling pair stands in the row
   between two stages, and the Rf meanders make every stage about 112 um tall, so the row is long
   and half empty around the capacitors.
