@@ -12,7 +12,8 @@ VIA = 0.19
 # Side of each cap_cmim square, as in design/ifchain.spice, from the input to the fifth stage.
 CAPS = [("in", 46.2), ("c1", 32.7), ("c2", 25.8), ("c3", 25.8), ("c4", 32.7)]
 STAGE_CELLS = ["stage1", "stage2", "stage3", "stage3", "stage2"]
-CAP_INNER_EDGE = 10.0   # clear of the control block and the buses on the axis
+INPUT_INNER_EDGE = 10.0      # clear of the control block on the axis
+COUPLING_INNER_EDGE = 9.0    # clear of the supply buses
 
 # BUSES
 # Metal4 along the axis, each control line continuing its own track of the control block, so the
@@ -108,15 +109,13 @@ x = 0.0
 stages = []
 previous = None
 for (cap_name, side), cell_name in zip(CAPS, STAGE_CELLS):
-    stage_y = {}
-    for sign in (1, -1):
-        box = capacitor(side, x + 2.5, CAP_INNER_EDGE if cap_name == "in" else 9.0, sign)
-        stage_y[sign] = box
+    inner_edge = INPUT_INNER_EDGE if cap_name == "in" else COUPLING_INNER_EDGE
+    boxes = {sign: capacitor(side, x + 2.5, inner_edge, sign) for sign in (1, -1)}
     x_in_stack = x + 2.5 + side + 1.2
     x_stage = x_in_stack + 1.2
-    stage = Leaf(cell_name, 270, x_stage - 0.0, 0.0)
+    stage = Leaf(cell_name, 270, x_stage, 0.0)
     for sign, polarity in ((1, "p"), (-1, "n")):
-        box = stage_y[sign]
+        box = boxes[sign]
         y_in = stage.y("in" + polarity)
         top_plate(box, y_in, x_in_stack)
         top.shape(METAL3, x_in_stack, y_in - 0.2, stage.x("in" + polarity), y_in + 0.2)
@@ -217,17 +216,18 @@ x_iref = x_bias - bias_turns["iref"][1]
 top.shape(METAL2, x_iref - 0.2, bias.y("iref") - 0.2, bias.x("iref") + 0.2, bias.y("iref") + 0.2)
 top.square(VIA2, x_iref, bias.y("iref"), VIA)
 top.shape(METAL3, x_iref - 0.2, bias.y("iref") - 0.2, x_iref + 0.2, stages[0].box.top)
-for port, offset in (("tail", 1.0), ("tail_ref", 2.0)):
-    side_port(port, bias.x(port), bias.y(port), bias.box.right + offset)
+tail_turns = {"tail": bias.box.right + 1.0, "tail_ref": bias.box.right + 2.0}
+for port, x_turn in tail_turns.items():
+    side_port(port, bias.x(port), bias.y(port), x_turn)
 
 for net in TRACKS:
-    ends = [x_riser.get(net, bias.box.right + 1.0 if net == "tail" else bias.box.right + 2.0)]
+    ends = [x_riser[net] if net in x_riser else tail_turns[net]]
     ends += [rectifier.x(port, index) for port, name in rectifier_nets.items() if name == net
              for index in range(len(rectifier.ports[port]))]
     ends += [x_bias - offset for name, offset in bias_turns.values() if name == net]
     track(net, min(ends), max(ends))
 
-for polarity, net in (("p", "det"), ("n", "det_ref")):
+for net in ("det", "det_ref"):
     y = rectifier.y(net)
     top.shape(METAL2, rectifier.x(net) - 0.2, y - 0.2, strip_right, y + 0.2)
 
@@ -254,7 +254,7 @@ for net, x_rail_riser in (("vss", control_right + 1.5), ("vdd", control_right + 
     top.shape(METAL1, control_right - 0.5, y_rail - 0.22, x_rail_riser + 0.2, y_rail + 0.22)
     top.square(VIA1, x_rail_riser, y_rail, VIA)
     top.shape(METAL2, x_rail_riser - 0.15, y_rail - 0.2, x_rail_riser + 0.15,
-          SUPPLY[net] + 0.2 * (1 if SUPPLY[net] > y_rail else -1))
+              SUPPLY[net] + 0.2 * (1 if SUPPLY[net] > y_rail else -1))
     tap(x_rail_riser, SUPPLY[net])
 
 # PORTS
