@@ -22,8 +22,9 @@ Each gain stage is a pseudo-differential pair of CMOS inverters with Nauta commo
 opens in sleep, precharge transmission gates from input to output, and a PMOS header. The
 cap_cmim coupling capacitors keep their charge through sleep and every coupling node is
 precharged to its own bias point at wake-up, so no bias time constant is waited for. The
-rectifier's hold filters are reset to their replicas during the precharge, so every slot starts
-from one level, even after a pulse that saturates the strip. A SystemVerilog sequencer
+rectifier's hold filters are reset to their replicas during the precharge, and its replica
+low-pass capacitors hold their level in sleep and are set to the precharged fifth-stage outputs
+at each wake, so every slot starts from one level, even after a pulse that saturates the strip. A SystemVerilog sequencer
 (`rtl/sequencer.sv`) drives en, pre and rel from the 100 MHz clock.
 
 The whole strip is drawn as one macro. Each leaf cell has its own short KLayout script under
@@ -45,7 +46,7 @@ of the extracted strip and of the rectifier block.
 | extracted netlist | `build/signoff/strip/netlists/ifchain.spice` | `signoff run signoff/strip.toml` (Magic, capacitance only) |
 | model | `model/ifchain.va` and the card fitted at each corner | `make model` |
 
-The strip measures 565 x 115 um (0.065 mm^2, DRC clean, LVS matched). The plan's budget was
+The strip measures 568 x 115 um (0.065 mm^2, DRC clean, LVS matched). The plan's budget was
 0.05 mm^2. The row is set by the stages, each about 112 um tall because of its Rf meanders, and by
 the coupling pairs between them, which leave the row half empty around each capacitor.
 
