@@ -48,7 +48,11 @@ of the extracted strip and of the rectifier block.
 
 The strip measures 568 x 115 um (0.065 mm^2, DRC clean, LVS matched). The plan's budget was
 0.05 mm^2. The row is set by the stages, each about 112 um tall because of its Rf meanders, and by
-the coupling pairs between them, which leave the row half empty around each capacitor.
+the coupling pairs between them, which leave the row half empty around each capacitor. The
+plan's wiring budgets are missed as well: the extraction of the CI run of 74454dd gives each stage
+output 48 to 107 fF, each coupling node 21 to 44 fF and each control line 143 to 262 fF in all
+(cell wiring included), against 15, 10 and 60 fF of wiring in the plan. The gain budget that those
+budgets served, 38 dB at slow_cold, is met at 39.6 dB.
 
 ## Results
 
