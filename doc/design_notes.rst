@@ -391,6 +391,9 @@ Open items
 - The drop along the supply buses is not simulated, because the extraction is capacitance only.
 - The rectifier tail current is quoted at 0.3 to 0.4 V of drain voltage, and its tail sits lower
   at slow_cold (review finding K6).
+- The extracted capacitance is 48 to 107 fF on each stage output, 21 to 44 fF on each coupling
+  node and 143 to 262 fF on each control line (cell wiring included, CI run of 74454dd), against
+  the plan's 15, 10 and 60 fF of wiring. The gain still meets the plan's 38 dB at slow_cold.
 - The strip is 0.065 mm^2 against the plan's 0.05 mm^2. Each coupling pair stands in the row
   between two stages, and the Rf meanders make every stage about 112 um tall, so the row is long
   and half empty around the capacitors.
