@@ -67,11 +67,19 @@ noise-shares: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, each whole
+# Every configuration in signoff/, each whole. Each run's output is also kept in build/logs/, and
+# the lines of checks and items that did not pass, with the verdicts, are printed again at the end,
+# where the tail of a CI log shows them.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
-	  $(PYTHON) scripts/bench_times.py build/signoff/ifchain/spec || status=1; exit $$status
+	mkdir -p build/logs
+	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	    { $(SIGNOFF) run $$config 2>&1; echo $$? > build/logs/$$name.status; } | tee build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; done; \
+	  $(PYTHON) scripts/bench_times.py build/signoff/ifchain/spec || status=1; \
+	  echo "VERDICTS (repeated from the runs above: checks and items that did not pass, and each last line)"; \
+	  for config in $(CONFIGS); do grep -E "^(FAIL|ERROR|OPEN) |^ +(fail|error) |^SIGNOFF " \
+	    build/logs/$$(basename $$config .toml).log | cut -c1-240; done; exit $$status
 
 pending:
 	@echo "PENDING (signoff/pending)"

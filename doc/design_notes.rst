@@ -303,6 +303,18 @@ Replica switches in the model bench
     by gmin stepping, but the bench counts every warning as a failure. Fix: the deck starts with
     gmin stepping, as the chain decks already did.
 
+Fault builds started together
+    The CI run of the submission at 91746f6 ended in SIGNOFF FAIL for ifchain: the build of the
+    stage3 Rf fault stopped in stage1's layout script with a missing ``via_stack_code.py`` of the
+    kit, and the same happened in a clean-clone run of that commit here. The two layout faults
+    run ``make layout`` in their copies at the same time, and the kit's PCell library writes each
+    preprocessed module to the temporary folder under a fixed name and deletes it once loaded,
+    so one script deleted the other's file (8 scripts started together: 10 of 24 failed). Fix:
+    layout/draw.py gives the library a temporary folder of its own in each script (24 of 24
+    finished, the same GDS on every layer and label), tests/test_layout_scripts.py starts eight
+    together three times, and ``make signoff`` repeats the lines that did not pass and each
+    verdict at the end of its output, where the tail of a CI log shows them.
+
 Drawn slip that LVS catches
     The first model fault drew stage3's p-side Rf segments at a fiftieth of their length in the
     layout only. The model bench read 2.25 dB of model error at tt on it (0.05 dB without), but

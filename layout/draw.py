@@ -1,11 +1,21 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 KLAYOUT_PYTHON = os.path.join(KIT, "libs.tech/klayout/python")
 sys.path += [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+# The kit's PCell library writes each preprocessed module to the temporary folder under a fixed
+# name and deletes it once loaded, so two scripts that start together (two fault builds) can
+# delete each other's file. Each script gives the library a temporary folder of its own.
+PCELL_TMP = tempfile.mkdtemp(prefix="sg13g2-pcells-")
+tempfile.tempdir = PCELL_TMP
+atexit.register(shutil.rmtree, PCELL_TMP, True)
 
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 

@@ -122,6 +122,10 @@ and 22.2 ns), and the noise run at ff, 1.32 V, -20 C did not finish within signo
 
 ### Run time
 
+`make test` keeps each signoff run's output in `build/logs/` and prints again, after the bench
+times, every check and item that did not pass and each run's verdict, so that the tail of a CI
+log tells what failed.
+
 `make test` prints each bench's run time after the signoff runs, from the run folders: the CPU
 time is the sum of its ngspice runs (each on one thread), and the wall time runs from its first
 start to its last end. In the CI run of 74454dd (the corners and samples run side by side on 8
