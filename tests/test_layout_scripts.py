@@ -16,10 +16,9 @@ ROUNDS = 3
 
 
 def test_scripts_started_together_all_finish(tmp_path):
-    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     for round_ in range(ROUNDS):
         runs = [subprocess.Popen([KLAYOUT_PYTHON, "layout/control.py", str(tmp_path / f"control_{round_}_{i}.gds")],
-                                 cwd=ROOT, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                                 cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
                 for i in range(TOGETHER)]
         outputs = [run.communicate()[0] for run in runs]
         failed = [output for run, output in zip(runs, outputs) if run.returncode != 0]
