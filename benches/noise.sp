@@ -21,6 +21,11 @@ Rsn sn inn 500 noisy=0
 * KLU breaks .noise, so this deck keeps the default solver
 .option sparse
 
+* Go straight to gmin stepping for the operating point. The plain Newton start fails at the
+* three locked corners too, and at ff, 1.32 V, -20 C it diverges to a singular matrix, after which
+* the sparse solver's gmin stepping had not finished in 30 minutes.
+.option noopiter
+
 * DEVICE UNDER TEST
 .include $ROOT/design/ifchain.spice
 Xdut inp inn iref en pre rel det det_ref vdd 0 ifchain
