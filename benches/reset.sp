@@ -23,7 +23,9 @@ Xcontrol en pre rel en_o en_b pre_o pre_b rel_o rel_b vdd 0 control
 .control
 set num_threads=1
 save v(rel) v(en) v(rst_n)
-tran 50p 190n
+* The step may grow to 200 ps. The default limit of 50 ps took 175 s at tt, 200 ps took 120 s,
+* and rel's peak moved from 2.41 to 2.48 mV.
+tran 50p 190n 0 200p
 meas tran rel_slot max v(rel) from=100n to=155n
 meas tran rel_peak max v(rel) from=162.2n to=190n
 meas tran en_after avg v(en) from=175n to=190n

@@ -6,6 +6,15 @@ ifchain startup: tones at 26, 50 and 74 MHz from the precharge release, against 
 .csparam release={release}
 .csparam tone_lead={tone_lead}
 
+* TIME STEP
+* The woken runs may take 2 ns steps, which only the sleep uses. Over the wakes of slots 1 and 3,
+* whose envelopes are measured, this 250 MHz sine on a capacitor of its own, with no connection to
+* the strip, makes the truncation-error control take steps of 100 to 330 ps, close to the 200 ps
+* limit of the awake runs.
+Vpace_gate pace_gate 0 pulse(0 1 0.1u 100p 100p 100n 2u)
+Bpace pace 0 v = v(pace_gate)*sin(2*pi*250e6*time)
+Cpace pace 0 1n
+
 * DEVICE UNDER TEST
 .include $ROOT/design/ifchain.spice
 Xdut inp inn iref en pre rel det det_ref vdd 0 ifchain
@@ -37,56 +46,70 @@ foreach mhz 26 50 74
   wrdata awake_{$mhz}_cosine.dat vdiff vcm
 end
 
-* WOKEN STRIP
-* Three slots from power-up, each tone in sine and cosine phase.
+* AWAKE STRIP WITHOUT THE TONE
+* Also the reference for each stage input's common mode
+alterparam tone_amp=0
+reset
+save v(xdut.out5p) v(xdut.out5n) v(xdut.in1p) v(xdut.in1n) v(xdut.in2p) v(xdut.in2n) v(xdut.in3p) v(xdut.in3n) v(xdut.in4p) v(xdut.in4n) v(xdut.in5p) v(xdut.in5n)
+tran 50p 100n 0 200p
+let vdiff = v(xdut.out5p) - v(xdut.out5n)
+let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
+wrdata awake_none.dat vdiff vcm
+set input_awake = ( )
+foreach stage 1 2 3 4 5
+  let input_cm = (v(xdut.in{$stage}p) + v(xdut.in{$stage}n))/2
+  meas tran input_level find input_cm at=50n
+  set input_awake = ( $input_awake "$&input_level" )
+end
+
+* WOKEN STRIP WITHOUT THE TONE
+* Three slots from power-up. The stage1 input droops over the sleep before slot 3, and every
+* stage input leaves the precharge with some error against the awake strip.
 alterparam awake=0
+reset
+tran 50p 2.2u 0 2n
+let vdiff = v(xdut.out5p) - v(xdut.out5n)
+let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
+wrdata woken_none.dat vdiff vcm
+let release_time = 2.1u + release
+let later_time = release_time + 10n
+foreach stage 1 2 3 4 5
+  let input_cm = (v(xdut.in{$stage}p) + v(xdut.in{$stage}n))/2
+  meas tran input_release find input_cm at=$&release_time
+  meas tran input_later find input_cm at=$&later_time
+  let error_release = 1000*(input_release - $input_awake[$stage])
+  let error_later = 1000*(input_later - $input_awake[$stage])
+  echo "input{$stage}_release_mv = $&error_release"
+  echo "input{$stage}_10ns_mv = $&error_later"
+end
+let input_cm = (v(xdut.in1p) + v(xdut.in1n))/2
+let sleep_start = 1.21u
+let sleep_end = 2.1u - 1n
+meas tran input_sleep_start find input_cm at=$&sleep_start
+meas tran input_sleep_end find input_cm at=$&sleep_end
+meas tran input_release find input_cm at=$&release_time
+let stage1_droop_mv = 1000*(input_sleep_start - input_sleep_end)
+let stage1_residual_mv = 1000*(input_release - $input_awake[1])
+echo "stage1_droop_mv = $&stage1_droop_mv"
+echo "stage1_residual_mv = $&stage1_residual_mv"
+
+* WOKEN STRIP
+* Each tone in sine and cosine phase
+alterparam tone_amp=0.2m
 foreach mhz 26 50 74
   alterparam tone_mhz=$mhz
   alterparam tone_phase=0
   reset
-  tran 50p 2.2u 0 200p
+  tran 50p 2.2u 0 2n
   let vdiff = v(xdut.out5p) - v(xdut.out5n)
   let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
   wrdata woken_{$mhz}_sine.dat vdiff vcm
   alterparam tone_phase=90
   reset
-  tran 50p 2.2u 0 200p
+  tran 50p 2.2u 0 2n
   let vdiff = v(xdut.out5p) - v(xdut.out5n)
   let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
   wrdata woken_{$mhz}_cosine.dat vdiff vcm
 end
-
-* WITHOUT THE TONE
-alterparam tone_amp=0
-reset
-save v(xdut.out5p) v(xdut.out5n) v(xdut.in1p) v(xdut.in1n)
-tran 50p 2.2u 0 200p
-let vdiff = v(xdut.out5p) - v(xdut.out5n)
-let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
-wrdata woken_none.dat vdiff vcm
-
-* STAGE1 INPUT IN SLEEP
-* Droop of the stage1 input common mode over the sleep before slot 3, and what is left of it
-* when the precharge is released
-let input_cm = (v(xdut.in1p) + v(xdut.in1n))/2
-let sleep_start = 1.21u
-let sleep_end = 2.1u - 1n
-let release_time = 2.1u + release
-meas tran input_sleep_start find input_cm at=$&sleep_start
-meas tran input_sleep_end find input_cm at=$&sleep_end
-meas tran input_release find input_cm at=$&release_time
-let stage1_droop_mv = 1000*(input_sleep_start - input_sleep_end)
-echo "stage1_droop_mv = $&stage1_droop_mv"
-set input_release = "$&input_release"
-alterparam awake=1
-reset
-tran 50p 100n 0 200p
-let vdiff = v(xdut.out5p) - v(xdut.out5n)
-let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
-wrdata awake_none.dat vdiff vcm
-let input_cm = (v(xdut.in1p) + v(xdut.in1n))/2
-meas tran input_awake find input_cm at=50n
-let stage1_residual_mv = 1000*($input_release - input_awake)
-echo "stage1_residual_mv = $&stage1_residual_mv"
 .endc
 .end

@@ -356,6 +356,39 @@ Start-up at slow_cold on the extracted strip
     review (L4) expects its replica common mode to drain in sleep at fast_hot. The row stays
     missed at slow_cold and is listed in signoff/pending.
 
+Startup bench time step
+    The startup bench was the critical path of CI (1,100 to 1,300 s a corner) and half of its CPU.
+    Twelve of its fourteen transients ran 2.2 us with a 200 ps step limit, and 1.8 us of that is
+    sleep. Trials on the woken 50 MHz run at slow_cold (scratch copies of the deck, one run
+    each): a 2 ns limit alone took 56 s against 166 s but left the tone under-resolved in slot 3
+    (2.6 mV rms error against 16.5 mV of signal). Breakpoints every 200 ps over slot 3 took 46 s
+    and read the envelope 1 dB low, because ngspice cuts each step after a breakpoint to a tenth
+    and restarts at first order. An ngspice snapshot of the lead-in slots, shared by every tone,
+    crashed on resuming under KLU. Fix: the woken runs take a 2 ns limit, and a 250 MHz sine on a
+    1 nF capacitor of its own, gated on over the wakes of slots 1 and 3, makes the truncation-error
+    control take steps of 100 to 330 ps there (0.02 mV rms from the 200 ps run at 50 and at 74 MHz,
+    74 s a run). The awake runs keep their 200 ps limit.
+
+    Old deck (CI run of 74454dd) against the new one (``signoff sim`` of the same strip):
+
+    ==========  =======================  =======================  ===========================
+    corner      26 / 50 / 74 MHz, old    26 / 50 / 74 MHz, new    cold start, old / new
+    ==========  =======================  =======================  ===========================
+    tt          16.1 / 13.6 / 13.0 ns    16.14 / 13.58 / 12.98    58.9 / 58.99 ns
+    slow_cold   23.6 / 38.1 / 13.7 ns    23.62 / 18.26 / 13.40    100 / 100
+    fast_hot    15.2 / 13.6 / 13.1 ns    15.14 / 13.59 / 13.08    32.3 / 32.42 ns
+    ==========  =======================  =======================  ===========================
+
+    Every figure agrees within 0.3 ns but slow_cold at 50 MHz. There the envelope ratio dips to
+    -1.01 dB at 38 ns in the old run and to -0.99 dB in the new one, 0.02 dB apart, so the old run
+    crossed the 1 dB bound there and the new one does not. The traces differ by 0.02 mV rms. The
+    startup bench took 1,902 CPU s and 639 s of wall time at the three corners, with other runs
+    sharing the machine. The reset bench's step limit went from ngspice's default of 50 ps to
+    200 ps (120 s against 175 s at tt, rel's peak 2.48 against 2.41 mV). The same pacing in the
+    overload bench, over every wake, saved nothing (756 CPU s against 780), because its eight wakes
+    then take finer steps than its old 500 ps limit, so it stays as it was. A 2 ns limit in the
+    current bench did not finish faster either, since its sequencer's clock edges set the steps.
+
 Supply resistance of the buses
     The extraction is capacitance only, so the drop along the supply buses is not simulated. The
     first buses were 1.2 um of Metal4 over 450 um, about 33 ohm at about 88 mohm/sq, so
