@@ -12,9 +12,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.out5p) v(xdut.out5n)
-* Most of the run is sleep with no tone, so the step may grow to 2 ns there. The slot edges are
-* breakpoints of their sources, and a 200 ps limit moved the figure by 8 uV at tt.
-tran 50p 2.2u 0 2n
+* Most of the run is sleep with no tone, so the step may grow to 10 ns there. The slot edges are
+* breakpoints of their sources. Against a 2 ns limit the nominal figure moved by 7 uV at tt, and
+* a 200 ps limit moved it by 8 uV.
+tran 50p 2.2u 0 10n
 let vdiff = v(xdut.out5p) - v(xdut.out5n)
 wrdata tran.dat vdiff
 .endc

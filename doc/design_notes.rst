@@ -387,7 +387,11 @@ Startup bench time step
     200 ps (120 s against 175 s at tt, rel's peak 2.48 against 2.41 mV). The same pacing in the
     overload bench, over every wake, saved nothing (756 CPU s against 780), because its eight wakes
     then take finer steps than its old 500 ps limit, so it stays as it was. A 2 ns limit in the
-    current bench did not finish faster either, since its sequencer's clock edges set the steps.
+    current bench had not finished after 13 minutes with other runs sharing the machine (644 s in
+    CI before), since its sequencer's clock edges set the steps, and the ppm bench with the same
+    pacing took 393 s against 407 s at tt, for the same reason. The offset bench went from a 2 ns
+    to a 10 ns limit (34.5 s against 45.7 s for the nominal run at tt, figure -0.664 against
+    -0.657 mV).
 
 Supply resistance of the buses
     The extraction is capacitance only, so the drop along the supply buses is not simulated. The
