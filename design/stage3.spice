@@ -20,10 +20,16 @@ XMcross_nn outp outn vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p
 XMcross_pn outp outn vddi vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same ratio as the main inverter
 
 * BIAS FEEDBACK
-XRfp inp rfp vss rppd w=0.5u l=1154u b=0 $ 600 kohm with Cc2 or Cc3 puts the corner near 1 MHz
+* Rf opens at both ends in sleep. The input falls with the stage before, and a meander tied to it
+* would have to be recharged from the input at every wake.
+XMfb_in_np rf_inp en inp vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ opens in sleep, so the meander holds its awake level. A stacked pair leaks less at fast_hot but leaves the same error at the release
+XMfb_in_pp rf_inp en_b inp vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ with the NMOS about 27 kohm at mid-rail at slow_cold, small against Rf
+XRfp rf_inp rfp vss rppd w=0.5u l=1154u b=0 $ 600 kohm with Cc2 or Cc3 puts the corner near 1 MHz
 XMfb_np rfp en outp vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ opens in sleep to keep the coupling charge
 XMfb_pp rfp en_b outp vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ conducts near mid-rail at slow_cold
-XRfn inn rfn vss rppd w=0.5u l=1154u b=0 $ matches the other side
+XMfb_in_nn rf_inn en inn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
+XMfb_in_pn rf_inn en_b inn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
+XRfn rf_inn rfn vss rppd w=0.5u l=1154u b=0 $ matches the other side
 XMfb_nn rfn en outn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
 XMfb_pn rfn en_b outn vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ matches the other side
 

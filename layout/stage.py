@@ -6,7 +6,8 @@ from draw import METAL1, METAL2, METAL3, NWELL, PSD, VIA1, VIA2, Drawing
 # Width, length and fingers in um, the same as design/stageN.spice. Each main inverter is drawn
 # as one single-finger unit per finger, so that the two sides can be interleaved. Rf is width,
 # length and count of equal segments, and an even count puts both ends of the meander at its
-# foot. The feedback switch sits at the port named by switch, and Rf runs from the other one.
+# foot. The feedback switch sits at the port named by switch, and Rf runs from the other one. A
+# stage with sizes for a switch at that end as well (fb_in) gets one there, beside the meander.
 STAGES = {
     "stage1": {
         "head": (70.71, 0.13, 18),
@@ -33,6 +34,8 @@ STAGES = {
         "cross_p": (1.0, 0.3, 1),
         "fb_n": (0.5, 0.3, 1),
         "fb_p": (0.5, 0.3, 1),
+        "fb_in_n": (0.5, 0.3, 1),
+        "fb_in_p": (0.5, 0.3, 1),
         "pre_n": (4.0, 0.3, 1),
         "pre_p": (8.0, 0.3, 1),
         "rf": (0.5, 769.2, 24),   # 32.05 um segments, no taller than the devices
@@ -48,6 +51,8 @@ STAGES = {
         "cross_p": (0.6, 0.3, 1),
         "fb_n": (0.5, 0.3, 1),
         "fb_p": (0.5, 0.3, 1),
+        "fb_in_n": (0.5, 0.3, 1),
+        "fb_in_p": (0.5, 0.3, 1),
         "pre_n": (3.0, 0.3, 1),
         "pre_p": (6.0, 0.3, 1),
         "rf": (0.5, 1154.0, 26),  # 44.385 and 44.38 um segments, keeps the cell as narrow as stage1
@@ -58,6 +63,7 @@ STAGE = sys.argv[1]
 SIZES = STAGES[STAGE]
 RF_WIDTH, RF_LENGTH, RF_SEGMENTS = SIZES["rf"]
 rf_end = "in" if SIZES["switch"] == "out" else "out"
+side_switch = f"fb_{rf_end}_n" in SIZES
 
 # PITCHES
 COLUMN_GAP = 0.42
@@ -211,6 +217,8 @@ x_side_tie = x_first - 0.4 - 1.0
 x_risers = x_side_tie - 1.0
 x_resistor = x_risers - RISER_PITCH * (len(RISERS[-1]) - 1) - 1.6
 x_outer = x_resistor - SEGMENT_PITCH * (RF_SEGMENTS - 1) - 1.0
+# A second switch has its inner stripes 0.28 um inside the input riser.
+x_switch = x_risers + 0.28 + 0.15 - footprint(f"fb_{rf_end}") if side_switch else None
 
 
 def riser_x(side, index):
@@ -269,6 +277,7 @@ pairs = RF_SEGMENTS // 2
 steps = round(RF_LENGTH * 100)
 segments = [(steps // pairs + (k < steps % pairs)) / 200 for k in range(pairs) for _ in range(2)]
 r_foot = lower.top + 1.0
+feet = {}
 for side in (-1, 1):
     heads = []
     for j in range(RF_SEGMENTS):
@@ -279,8 +288,36 @@ for side in (-1, 1):
         y = r_foot + segments[j] + 0.13 if j % 2 == 0 else r_foot - 0.43
         top.shape(METAL1, min(heads[j], heads[j + 1]) + 0.02, y, max(heads[j], heads[j + 1]) + RF_WIDTH - 0.02, y + 0.3)
     polarity = "p" if side < 0 else "n"
-    stub(heads[0] + RF_WIDTH / 2, r_foot - 0.3, lower, rf_end + polarity, -1)
+    if side_switch:
+        feet[side] = heads[0] + RF_WIDTH / 2
+    else:
+        stub(heads[0] + RF_WIDTH / 2, r_foot - 0.3, lower, rf_end + polarity, -1)
     stub(heads[-1] + RF_WIDTH / 2, r_foot - 0.3, lower, "rf" + polarity, -1)
+
+# INPUT-END SWITCH
+# The gate stands under the input and vss risers, where its inner stripes reach the input tracks.
+# Metal1 under the vss riser joins its outer stripes to the foot of the meander, and crosses no
+# output track but the gate channel's.
+for side in feet:
+    polarity = "p" if side < 0 else "n"
+    ends = {}
+    for kind, gate_edge, gate_up, gate_net, channel in (("n", n_top, True, "en", lower), ("p", p_foot, False, "en_b", upper)):
+        w, l, ng = SIZES[f"fb_{rf_end}_{kind}"]
+        x = x_switch if side < 0 else -x_switch - (ng * (l + 0.38) + 0.3)
+        stripes, centre, far_edge = top.mos(f"sg13_lv_{kind}mos", w, l, ng, x, gate_edge, gate_up)
+        direction = 1 if gate_up else -1
+        stub(centre, gate_edge + direction * 0.2, gate, gate_net, direction)
+        outer, inner = (stripes[0], stripes[-1]) if side < 0 else (stripes[-1], stripes[0])
+        stub(inner, far_edge + direction * 0.2, channel, rf_end + polarity, -direction)
+        ends[kind] = outer, far_edge
+    (outer_n, bottom_n), (outer_p, top_p) = ends["n"], ends["p"]
+    x_link = outer_n + side * 0.6
+    link_low, link_high = r_foot - 0.43, top_p + 0.4
+    top.shape(METAL1, feet[side], link_low, outer_n, link_low + 0.3)
+    top.shape(METAL1, outer_n - WIRE / 2, link_low, outer_n + WIRE / 2, bottom_n + 0.2)
+    top.shape(METAL1, x_link - WIRE / 2, link_low, x_link + WIRE / 2, link_high)
+    top.shape(METAL1, x_link, link_high - WIRE, outer_p, link_high)
+    top.shape(METAL1, outer_p - WIRE / 2, top_p - 0.2, outer_p + WIRE / 2, link_high)
 
 # RISERS
 # A supply riser also runs the length its two neighbours share, so that no two signal risers face
