@@ -8,18 +8,18 @@ from draw import KIT, METAL1, METAL2, METAL3, VIA1, VIA2, Drawing
 STDCELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 
 # CELL ROW
-# Instance, kit cell, input net, output net, in the order of design/control.spice. Each signal's
-# true and complement chains stand together, so their wires stay short and alike.
+# Instance, kit cell, input net, output net, from left to right. Each signal's true and complement
+# chains stand together, so their wires stay short and alike. The precharge drivers sit at the right
+# end, next to the supply risers, because they draw the largest current at the release.
 ROW = [
-    ("en_t1", "inv_1", "en", "en_t"), ("en_t2", "inv_2", "en_t", "en_o"),
-    ("en_k1", "inv_1", "en_o", "en_b"), ("en_k2", "inv_1", "en_b", "en_o"),
-    ("en_c1", "inv_4", "en", "en_c1"), ("en_c2", "inv_8", "en_c1", "en_c2"), ("en_c3", "inv_16", "en_c2", "en_b"),
-    ("pre_t1", "inv_1", "pre", "pre_t"), ("pre_t2", "inv_2", "pre_t", "pre_o"),
-    ("pre_k1", "inv_1", "pre_o", "pre_b"), ("pre_k2", "inv_1", "pre_b", "pre_o"),
-    ("pre_c1", "inv_2", "pre", "pre_c1"), ("pre_c2", "inv_2", "pre_c1", "pre_c2"), ("pre_c3", "inv_2", "pre_c2", "pre_b"),
     ("rel_t1", "inv_1", "rel", "rel_t"), ("rel_t2", "inv_1", "rel_t", "rel_o"),
     ("rel_k1", "inv_1", "rel_o", "rel_b"), ("rel_k2", "inv_1", "rel_b", "rel_o"),
     ("rel_c1", "inv_1", "rel", "rel_c1"), ("rel_c2", "inv_1", "rel_c1", "rel_c2"), ("rel_c3", "inv_1", "rel_c2", "rel_b"),
+    ("en_t1", "inv_2", "en", "en_t"), ("en_t2", "inv_8", "en_t", "en_o"),
+    ("en_k1", "inv_1", "en_o", "en_b"), ("en_k2", "inv_1", "en_b", "en_o"),
+    ("en_c1", "inv_4", "en", "en_c1"), ("en_c2", "inv_8", "en_c1", "en_c2"), ("en_c3", "inv_16", "en_c2", "en_b"),
+    ("pre_t1", "inv_16", "pre", "pre_t"), ("pre_k1", "inv_1", "pre_o", "pre_b"), ("pre_k2", "inv_1", "pre_b", "pre_o"),
+    ("pre_t2", "inv_16", "pre_t", "pre_o"), ("pre_c1", "inv_16", "pre", "pre_b"),
 ]
 INPUTS = ["en", "pre", "rel"]
 PORTS = INPUTS + ["en_o", "en_b", "pre_o", "pre_b", "rel_o", "rel_b"]

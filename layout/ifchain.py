@@ -19,6 +19,7 @@ COUPLING_INNER_EDGE = 9.0    # clear of the supply buses
 # Metal4 along the axis, each control line continuing its own track of the control block, so the
 # lines sit between the p and n halves and couple into both alike.
 CONTROL_OFFSET = -9.08
+CONTROL_RIGHT = 45.62
 BUS_WIDTH = 0.4
 SUPPLY = {"vdd": 5.6, "vss": -5.6}
 SUPPLY_WIDTH = 6.0   # about 8 ohm of Metal4 along the strip
@@ -96,7 +97,9 @@ def top_plate(box, y, x_stack):
 
 
 # CONTROL BLOCK
-control = Leaf("control", 0, 0.0, CONTROL_OFFSET)
+# Placed by its right edge, so the block grows to the left and the buses keep their start.
+_, control_box, _ = source("control")
+control = Leaf("control", 0, CONTROL_RIGHT - control_box.right, CONTROL_OFFSET)
 control_right = control.box.right
 bus_start = control.x("en_o")
 for net in ("en_o", "en_b", "pre_o", "pre_b", "rel_o", "rel_b"):
@@ -248,14 +251,26 @@ for stage in stages:
         top.shape(METAL3, stage.x(net) - 0.15, y - 2.0, stage.x(net) + 0.15, y + 2.0)
 
 # CONTROL SUPPLY
-# The block's rails run out to the right and rise to the supply buses past its last track.
-for net, x_rail_riser in (("vss", control_right + 1.5), ("vdd", control_right + 2.2)):
+# The block's rails run out to the right and rise to the supply buses past its last track. The
+# drivers draw about 2 mA at each precharge edge, so every step of the riser is a via array: a single
+# via of each kind would put about 30 ohm in their supply.
+def via_array(layer, x, y, columns, rows):
+    for i in range(columns):
+        for j in range(rows):
+            top.square(layer, x + (i - (columns - 1) / 2) * 0.5, y + (j - (rows - 1) / 2) * 0.5, VIA)
+
+
+for net, x_rail_riser in (("vss", control_right + 1.4), ("vdd", control_right + 3.2)):
     y_rail = control.y(net)
-    top.shape(METAL1, control_right - 0.5, y_rail - 0.22, x_rail_riser + 0.2, y_rail + 0.22)
-    top.square(VIA1, x_rail_riser, y_rail, VIA)
-    top.shape(METAL2, x_rail_riser - 0.15, y_rail - 0.2, x_rail_riser + 0.15,
-              SUPPLY[net] + 0.2 * (1 if SUPPLY[net] > y_rail else -1))
-    tap(x_rail_riser, SUPPLY[net])
+    toward_bus = 1 if SUPPLY[net] > y_rail else -1
+    y_pad = y_rail + toward_bus * 0.75
+    top.shape(METAL1, control_right - 0.5, y_rail - toward_bus * 0.22, x_rail_riser, y_pad)
+    top.shape(METAL1, x_rail_riser - 0.7, y_pad - 0.95, x_rail_riser + 0.7, y_pad + 0.95)
+    via_array(VIA1, x_rail_riser, y_pad, 3, 4)
+    top.shape(METAL2, x_rail_riser - 0.7, y_pad - toward_bus * 0.95, x_rail_riser + 0.7, SUPPLY[net] + toward_bus * 0.95)
+    via_array(VIA2, x_rail_riser, SUPPLY[net], 3, 4)
+    top.shape(METAL3, x_rail_riser - 0.7, SUPPLY[net] - 0.95, x_rail_riser + 0.7, SUPPLY[net] + 0.95)
+    via_array(VIA3, x_rail_riser, SUPPLY[net], 3, 4)
 
 # PORTS
 for net in ("en", "pre", "rel"):
