@@ -34,5 +34,7 @@ XMpre_np outp pre inp vss sg13_lv_nmos w=7.5u l=0.3u ng=1 ad=2.55p as=2.55p pd=1
 XMpre_pp outp pre_b inp vdd sg13_lv_pmos w=15u l=0.3u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u $ twice the NMOS, balances charge injection
 XMpre_nn outn pre inn vss sg13_lv_nmos w=7.5u l=0.3u ng=1 ad=2.55p as=2.55p pd=15.7u ps=15.7u $ matches the other side
 XMpre_pn outn pre_b inn vdd sg13_lv_pmos w=15u l=0.3u ng=1 ad=5.1p as=5.1p pd=30.7u ps=30.7u $ matches the other side
+XMdummy_np inp pre_b inp vss sg13_lv_nmos w=1.875u l=0.3u ng=1 ad=0.638p as=0.638p pd=4.43u ps=4.43u $ a quarter of the NMOS switch takes back its channel charge from the input at the release
+XMdummy_nn inn pre_b inn vss sg13_lv_nmos w=1.875u l=0.3u ng=1 ad=0.638p as=0.638p pd=4.43u ps=4.43u $ matches the other side
 
 .ends stage1

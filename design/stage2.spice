@@ -38,5 +38,7 @@ XMpre_np outp pre inp vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.6
 XMpre_pp outp pre_b inp vdd sg13_lv_pmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u $ twice the NMOS, balances charge injection
 XMpre_nn outn pre inn vss sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches the other side
 XMpre_pn outn pre_b inn vdd sg13_lv_pmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u $ matches the other side
+XMdummy_np inp pre_b inp vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ a quarter of the NMOS switch takes back its channel charge from the input at the release
+XMdummy_nn inn pre_b inn vss sg13_lv_nmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches the other side
 
 .ends stage2

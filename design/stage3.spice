@@ -38,5 +38,7 @@ XMpre_np outp pre inp vss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.6
 XMpre_pp outp pre_b inp vdd sg13_lv_pmos w=6u l=0.3u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u $ twice the NMOS, balances charge injection
 XMpre_nn outn pre inn vss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ matches the other side
 XMpre_pn outn pre_b inn vdd sg13_lv_pmos w=6u l=0.3u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u $ matches the other side
+XMdummy_np inp pre_b inp vss sg13_lv_nmos w=0.75u l=0.3u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ a quarter of the NMOS switch takes back its channel charge from the input at the release
+XMdummy_nn inn pre_b inn vss sg13_lv_nmos w=0.75u l=0.3u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ matches the other side
 
 .ends stage3

@@ -21,6 +21,7 @@ STAGES = {
         "fb_p": (0.5, 0.3, 1),
         "pre_n": (7.5, 0.3, 1),
         "pre_p": (15.0, 0.3, 1),
+        "dummy_n": (1.875, 0.3, 1),
         "rf": (0.5, 576.9, 20),
         "switch": "out",
     },
@@ -38,6 +39,7 @@ STAGES = {
         "fb_in_p": (0.5, 0.3, 1),
         "pre_n": (4.0, 0.3, 1),
         "pre_p": (8.0, 0.3, 1),
+        "dummy_n": (1.0, 0.3, 1),
         "rf": (0.5, 769.2, 24),   # 32.05 um segments, no taller than the devices
         "switch": "out",
     },
@@ -55,6 +57,7 @@ STAGES = {
         "fb_in_p": (0.5, 0.3, 1),
         "pre_n": (3.0, 0.3, 1),
         "pre_p": (6.0, 0.3, 1),
+        "dummy_n": (0.75, 0.3, 1),
         "rf": (0.5, 1154.0, 26),  # 44.385 and 44.38 um segments, keeps the cell as narrow as stage1
         "switch": "out",
     },
@@ -144,12 +147,15 @@ def stub(x, y_from, channel, net, direction):
 # Each column holds an NMOS under a PMOS. The p-side devices stand left of the axis and their
 # n-side twins mirror them on the right. Nets are (gate, left stripe, right stripe). The precharge
 # switch turns its stripe on the feedback switch's node towards that switch, since an input stub
-# beside an output stripe there would add to the Miller capacitance.
+# beside an output stripe there would add to the Miller capacitance. The charge-injection dummy
+# has no PMOS and stands outermost, beside the switch's input stripe, so its stripes reach the
+# input track without crossing an output track.
 def half(side):
     p, n = ("p", "n") if side < 0 else ("n", "p")
     own = {"out": "out" + p, "other": "out" + n, "in": "in" + p, "rf": "rf" + p}
     switch = SIZES["switch"]
     return [
+        ("dummy", ("pre_b", own["in"], own["in"]), None),
         ("pre", ("pre", own[rf_end], own[switch]), ("pre_b", own[rf_end], own[switch])),
         ("fb", ("en", own[switch], own["rf"]), ("en_b", own[switch], own["rf"])),
         ("cross", (own["out"], "vss", own["other"]), (own["out"], "vddi", own["other"])),
@@ -158,33 +164,36 @@ def half(side):
 
 
 def mirrored(nets):
+    if nets is None:
+        return None
     gate, left, right = nets
     return gate, right, left
 
 
-dummy = (("vss", "vss", "vss"), ("vdd", "vdd", "vdd"))
+edge = (("vss", "vss", "vss"), ("vdd", "vdd", "vdd"))
 units = SIZES["main_n"][2]
 pattern = (("p", "n", "n", "p") * units)[:2 * units]
 columns = [(kind, n, p) for kind, n, p in half(-1)]
-columns.append(("dummy",) + dummy)
+columns.append(("edge",) + edge)
 for index, side in enumerate(pattern):
     left = index < units
     n = ("in" + side, "vss", "out" + side)
     p = ("in" + side, "vddi", "out" + side)
     columns.append(("main", n if left else mirrored(n), p if left else mirrored(p)))
-columns.append(("dummy",) + dummy)
+columns.append(("edge",) + edge)
 columns += [(kind, mirrored(n), mirrored(p)) for kind, n, p in reversed(half(1))]
 
 
 def size(kind, polarity):
-    if kind == "dummy":
+    if kind == "edge":
         kind = "main"
     w, l, ng = SIZES[f"{kind}_{polarity}"]
     return (w / ng, l, 1) if kind == "main" else (w, l, ng)
 
 
 def footprint(kind):
-    return max(size(kind, pol)[2] * (size(kind, pol)[1] + 0.38) + 0.3 for pol in "np")
+    drawn = [pol for pol in "np" if f"{kind}_{pol}" in SIZES or kind == "edge"]
+    return max(size(kind, pol)[2] * (size(kind, pol)[1] + 0.38) + 0.3 for pol in drawn)
 
 
 column_x = []
@@ -196,7 +205,7 @@ column_x = [x - (column_x[-1] + footprint(columns[-1][0])) / 2 for x in column_x
 x_first = column_x[0]
 x_last = column_x[-1] + footprint(columns[-1][0])
 tall_n = max(size(kind, "n")[0] for kind, _, _ in columns)
-tall_p = max(size(kind, "p")[0] for kind, _, _ in columns)
+tall_p = max(size(kind, "p")[0] for kind, _, p_nets in columns if p_nets)
 
 # VERTICAL PLAN
 tie_height = 1.0
@@ -228,6 +237,8 @@ def riser_x(side, index):
 # DEVICE ROWS
 for x, (kind, n_nets, p_nets) in zip(column_x, columns):
     for polarity, nets in (("n", n_nets), ("p", p_nets)):
+        if nets is None:
+            continue
         w, l, ng = size(kind, polarity)
         model = f"sg13_lv_{polarity}mos"
         gate_up = polarity == "n"
