@@ -6,7 +6,7 @@ KLAYOUT ?= klayout
 
 include syn/Makefile.inc
 
-.PHONY: all build layout sim seq flow model noise-shares test pytest signoff pending ppm-worst-offset crossed-corners datasheet clean
+.PHONY: all build layout sim seq flow model noise-shares test pytest signoff pending ppm-worst-offset crossed-corners release-5ns datasheet clean
 
 all: build
 
@@ -92,14 +92,26 @@ ppm-worst-offset: build
 	$(PYTHON) scripts/ppm_worst_offset.py --config $(CONFIG) --corners tt,slow_cold,fast_hot --record doc/runs/ppm_worst_offset.txt
 
 # The short benches once at each crossed corner, recorded in doc/runs/ with any row they miss.
+# SIM_FLAGS passes options to signoff sim, for example SIM_FLAGS="-j 5" beside other runs.
 CROSSED := ss_low_hot,ff_low_hot,ff_high_cold,ss_fast_passives,ff_slow_passives
+SIM_FLAGS ?=
 crossed-corners: build
 	mkdir -p doc/runs
 	echo "Written by make crossed-corners: signoff sim scripts/crossed_corners.toml, run on $$(date +%F)." > build/crossed.txt
-	status=0; $(SIGNOFF) sim scripts/crossed_corners.toml ac noise stability startup ppm overload \
+	status=0; $(SIGNOFF) sim $(SIM_FLAGS) scripts/crossed_corners.toml ac noise stability startup ppm overload \
 	    --corner $(CROSSED) --samples 0 --out build/crossed >> build/crossed.txt || status=$$?; \
 	  grep -v "^Not a sign-off" build/crossed.txt > doc/runs/crossed_corners.txt; \
 	  echo "signoff sim exit status: $$status" >> doc/runs/crossed_corners.txt; exit $$status
+
+# The startup bench with the precharge released 5 ns after enable, at the three locked corners,
+# recorded in doc/runs/ with each stage input's error at the release.
+release-5ns: build
+	mkdir -p doc/runs
+	echo "Written by make release-5ns: signoff sim signoff/ifchain.toml startup --at release=5e-9, run on $$(date +%F)." > build/release_5ns.txt
+	status=0; $(SIGNOFF) sim $(SIM_FLAGS) $(CONFIG) startup --corner tt,slow_cold,fast_hot --at release=5e-9 \
+	    --out build/release_5ns >> build/release_5ns.txt || status=$$?; \
+	  grep -v "^Not a sign-off" build/release_5ns.txt > doc/runs/release_5ns.txt; \
+	  echo "signoff sim exit status: $$status" >> doc/runs/release_5ns.txt; exit $$status
 
 clean:
 	rm -rf build

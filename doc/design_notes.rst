@@ -353,8 +353,100 @@ Start-up at slow_cold on the extracted strip
     (margins 5.8 and 12.9 mV, an empty slot of 5.2 mV after the saturating pulse), in
     ``signoff sim`` runs of a trial copy. It was not taken into this commit, because the other
     corners and the recorded runs could not be repeated on it in the time left, and the second
-    review (L4) expects its replica common mode to drain in sleep at fast_hot. The row stays
-    missed at slow_cold and is listed in signoff/pending.
+    review (L4) expects its replica common mode to drain in sleep at fast_hot. The row stayed
+    missed at slow_cold and was listed in signoff/pending. The review of the drawn strip (M1)
+    then found the two causes that the next three entries repair, and the row is met since.
+
+Input-end Rf switches
+    On the extracted strip each Rf meander followed its falling input through sleep and was still
+    144 mV low at the release in stages 3 and 4 at fast_hot (a scratch copy of the offset deck
+    saving the meander midpoints). stage2 and stage3 now open Rf at its input end as well, with a
+    0.5/0.3 um gate like the output-end one, 27 to 33 kohm at mid-rail at slow_cold against 400 to
+    600 kohm of Rf. With the old enable drivers the meander midpoints still fell 47 to 81 mV over a
+    sleep at fast_hot, most of it in the first 0.4 ns of sleep, because en_b rose 0.35 ns before
+    en_o fell and each input collapsed while its input-end NMOS still conducted. Leakage adds 12 to
+    24 mV (review finding Q2). A stacked gate cut the leakage part to 9 to 16 mV but left the error
+    at the release within 0.6 mV of the single gate, and a 0.6 um gate leaked more (the kit's reverse
+    short-channel effect), so the single 0.3 um gate was kept. The error left at the release was at
+    most 15.5 mV at every corner. Start-up at slow_cold moved from 38.1 to 23.4 ns, with the 26 MHz
+    tone now the slowest, and the gain fell by 0.1 to 0.16 dB.
+
+Precharge and enable drivers for the drawn lines
+    The control lines carry 143 to 262 fF on the drawn strip, and the sg13g2_inv_2 drivers gave
+    0.76 and 0.91 ns edges on pre_o and pre_b at slow_cold, whose 50% points came 0.76 and 0.91 ns
+    after the pre input's (scratch deck on the extracted strip). pre_b now comes from one
+    sg13g2_inv_16 and pre_o from two, so at slow_cold pre_b passes 20% 70 ps and pre_o passes 80%
+    120 ps after the pre input's 50% point. en_o comes from an inv_2 and an inv_8, and falls within
+    10 ps of en_b's rise at the start of sleep.
+
+Start-up at the low band edge
+    With the input-end switches and the new drivers the strip still started in 21.7 ns at
+    slow_cold, all of it at 26 MHz (12.8 ns at 50 MHz, 10.9 ns at 74 MHz). Per-stage probes of the
+    26 MHz burst (scratch copies of the startup deck saving every stage node, envelopes of each
+    node against the awake strip) showed why. A 26 MHz burst that starts in cosine phase is a step,
+    and its low-frequency transient at the fifth-stage output is as large as the tone itself and
+    decays over tens of ns, in the awake strip as in the woken one (review finding E2). The woken
+    strip reproduced that transient a few per cent off, which put the envelope ratio 1.1 dB low 5 to
+    10 ns after the release. The same runs with the tone started 1 ns after the release read
+    14.3 ns, so the cause sits in the first ns after the release, while the precharge gates turn
+    off and their channel charge kicks every stage input. Trials on edited copies of the extracted
+    netlist, 26 MHz at slow_cold:
+
+    - pre_b from one inv_16 and pre_o from an inv_4 and an inv_16 (pre_b off 70 ps and pre_o off
+      180 ps after the pre input's 50% point): 22.0 ns.
+    - the same with an inv_16 first stage for pre_o (off after 120 ps): 21.6 ns. Kept.
+    - self-loaded and cross-coupled inverters of stages 2 to 5 widened 1.22 and 1.76 times, for a
+      common-mode gain of about -1.2 at the same differential gain: the fifth-stage output common
+      mode fell from 7 to 1.4 mV, but start-up read 22.6 ns. Dropped.
+    - precharge gates of stages 2 to 5 at half width: 23.4 ns. Dropped.
+    - a dummy NMOS on every stage input, gate on pre_b, drain and source on the input, half the
+      width of the stage's precharge NMOS: 12.7 ns, but 18.6 ns at tt and 26.4 ns at fast_hot, where
+      it over-compensated and the output common mode ended 20 to 24 mV off.
+    - the same dummy at a quarter of the precharge NMOS width: 13.0 ns at slow_cold, 11.3 ns at tt
+      and 11.7 ns at fast_hot, output common mode within 9 to 12 mV 5 ns after the release. Kept.
+
+    At slow_cold the precharge PMOS has almost no overdrive at mid-rail, so the NMOS channel charge
+    dominates what each gate leaves on its input. The dummy takes back part of it as pre_b rises.
+
+    On the drawn dummies the startup bench read 11.3, 13.3 and 11.5 ns at tt, slow_cold and
+    fast_hot (``signoff sim`` of commit f79f559, worst of the three tones), against 16.1, 38.1 and
+    15.2 ns before this work. Magic extracts a dummy whose drain and source are one net with the
+    whole diffusion area on one side (as = 30.5 pm^2 in stage1 against 0.64 pm^2 drawn), so each
+    input carries more junction capacitance in the extraction than on silicon. The gain at
+    slow_cold read 38.56 dB, and 39.28 dB with those ten areas set as drawn in a scratch copy of the
+    ac deck, so the extracted figures are about 0.7 dB pessimistic.
+
+Supply of the precharge drivers (review finding Q1)
+    The faster drivers draw 1.7, 2.9 and 4.6 mA more from vdd at the release at slow_cold, tt and
+    fast_hot than the old ones. The strip's supply pins sit at the far end of the buses from the
+    control block, so that current crosses every stage tap. A scratch deck with the buses' Metal4
+    resistance between the taps (about 8 ohm end to end) and the supply pins at the right end, run
+    on the drivers of the control task (an inv_2 before each inv_16, which the faster pre path
+    replaced), read 11 to 25 mV of bounce at stage1's taps for about 150 ps and moved the output
+    common mode by at most 1 mV from 5 ns after the release on. An own tap for the drivers, as 20
+    ohm lines from the pins, did not help. On the final strip, 8 ohm in series with both supply
+    pins of the whole strip, so that every stage sees the full bounce, moved start-up at 26 MHz
+    at slow_cold from 13.3 to 14.1 ns (scratch copies of the startup deck). The drivers share the
+    buses, and their supply risers are via arrays, since single vias put about 27 ohm there.
+
+Drive of the pre input (review finding N4)
+    The two inv_16 inputs present about 90 fF at pre. The benches drive pre, like en and rel,
+    through 200 ohm with 100 ps edges, but the sequencer's kit flop falls in about 0.75 ns on that
+    load at slow_cold. Scratch copies of the startup deck at slow_cold, 26 MHz, read 22.4 ns with
+    pre from an sg13g2_inv_1 and 36.7 ns with pre falling over 0.9 ns. The control task's drivers,
+    with an inv_2 first stage on each chain, read 21.3 ns with the inv_1. The start-up at the low
+    band edge depends on the few hundred ps between the release and the gates' turn-off, and this
+    is listed in signoff/pending as the next work.
+
+Noise operating point at ff, 1.32 V, -20 C
+    The noise run at this crossed corner had not finished within 30 minutes, twice. The plain
+    Newton start of the operating point fails at every corner, and here it diverged to a singular
+    matrix on a node between two drawn Rf segments. The gmin stepping that followed on the default
+    solver drove nodes past the rppd model's 9.9e9 V limit and did not converge. Fix: the noise
+    bench goes straight to gmin stepping (``.option noopiter``), as the model bench's decks already
+    did. The operating point then matches a KLU one within 1.2e-9 V, the noise at the three locked
+    corners and the four other crossings is unchanged to the fourth digit, and the bench runs
+    about three times faster.
 
 Startup bench time step
     The startup bench was the critical path of CI (1,100 to 1,300 s a corner) and half of its CPU.
@@ -434,9 +526,13 @@ Open items
 - On the extracted strip the stage3 and stage4 poles are 267 and 234 MHz at tt and 145 and
   130 MHz at slow_cold (ac bench, CI run of 74454dd), below the 300 MHz aimed at for slow_cold.
 - The mirror tails leak up to 16 nA each in sleep at fast_hot (first cut).
-- Start-up misses 20 ns at slow_cold (38.1 ns) and at the two ss crossings, listed in
-  signoff/pending. The equalizing replica switch (23.4 ns at slow_cold) is the next change to
-  take, after a run at fast_hot.
+- Start-up depends on how fast the precharge gates turn off after pre falls (drive of the pre
+  input, above), listed in signoff/pending.
+- The extracted dummies carry their whole diffusion area on one side, so the extracted gain is
+  about 0.7 dB pessimistic.
+- The input-end Rf gates and the dummies leak into the stage inputs in sleep at fast_hot (review
+  findings N2 and N3). The 250 kb/s mode doubles the sleep, and its bench must print the input
+  errors at the release.
 - The drop along the supply buses is not simulated, because the extraction is capacitance only.
 - The rectifier tail current is quoted at 0.3 to 0.4 V of drain voltage, and its tail sits lower
   at slow_cold (review finding K6).

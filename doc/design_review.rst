@@ -503,3 +503,162 @@ the p/n matching of the reset switches.
      - design note
      - Recorded. The empty slot reads -1.04 mV at fast_hot.
      - ppm bench (empty_mv)
+
+Review of the drawn strip
+-------------------------
+
+The landed strip, with every leaf cell drawn and every chain bench on the extracted strip, was run
+from a clean clone, read as netlists, layout and extracted netlist, and probed node by node in
+slot 3 at slow_cold. Trial edits of a copy of the extracted netlist separated the causes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - what was done
+     - covered by
+   * - M1
+     - Start-up at slow_cold read 38.1 ns. In sleep the inputs of stages 2 to 5 fall with the
+       output before them and each drawn Rf meander follows, and at the release slow, skewed pre
+       and pre_b edges kick every input. Each later stage multiplies a common-mode step by -1.6
+       to -1.8.
+     - blocks start-up
+     - Input-end Rf switches in stages 2 to 5, pre and pre_b drivers from the kit's largest
+       inverter (off 70 and 120 ps after the pre input at slow_cold), en_o falling with en_b's
+       rise, and a quarter-size injection dummy on every stage input for the 26 MHz edge (design
+       notes). Start-up reads 11.3, 13.3 and 11.5 ns at tt, slow_cold and fast_hot.
+     - startup bench, with each stage input's error at the release and 10 ns later
+   * - M2
+     - The start-up row, once met, stood in signoff/pending.
+     - blocks the specification
+     - Met at every locked corner, and the row left the pending list.
+     - signoff run of signoff/ifchain.toml
+   * - M3
+     - CI took 27 to 29.5 minutes, with the startup bench as the critical path.
+     - risk to the 30-minute aim
+     - The startup bench's woken runs step up to 2 ns through sleep and are paced over the
+       measured wakes, the offset bench steps up to 10 ns and the reset bench up to 200 ps, each
+       compared with the old deck (design notes).
+     - bench times in the CI log
+   * - M4
+     - The crossed-corner noise run at ff, 1.32 V, -20 C never finished.
+     - a check that did not run
+     - The noise bench starts its operating point with gmin stepping (design notes), and the
+       crossed-corner record has the figure.
+     - make crossed-corners
+   * - M5
+     - The strip is 0.065 mm2 against the plan's 0.05 mm2, and the control lines carry 143 to
+       262 fF against 60 fF.
+     - design note
+     - Recorded. The control drivers are sized for the drawn lines.
+     - strip area from signoff
+
+Review of the changed plan (start-up on the drawn strip)
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - what was done
+     - covered by
+   * - Q1
+     - Drivers with 150 ps edges on 262 fF draw about 1.9 mA at the release, which neither the
+       capacitance-only extraction nor the ideal bench supply shows.
+     - risk
+     - See the design notes (supply of the precharge drivers).
+     - design notes
+   * - Q2
+     - With both ends of each Rf open in sleep, the input-end NMOS leaks at fast_hot and the
+       meanders droop.
+     - risk
+     - The meanders fall 47 to 81 mV over a sleep at fast_hot, 12 to 24 mV of it leakage, and are
+       within 15.5 mV at the release. A stacked gate left the release error within 0.6 mV, so the
+       single gate was kept. The release errors are printed at every corner.
+     - startup bench at fast_hot
+   * - Q4
+     - The chain benches took about 8,060 CPU s, so splitting a bench cannot bring CI under 25
+       minutes once the mode benches come.
+     - blocks the CI aim
+     - CPU was cut in the startup, offset and reset benches. The chain benches' CPU in the CI run
+       is in the README.
+     - bench times in the CI log
+
+Q3 concerns the fast-wake mode, which is not built yet.
+
+Review of the changes to the drawn strip
+----------------------------------------
+
+The plan's new section as built (input-end Rf switches, the faster control drivers and the
+injection dummies) was reviewed by one fresh reviewer with the specification and the changed plan
+only, by hand calculation and small ngspice runs of its own on the kit's models and cells, with
+sizes that it had to assume. It found seven faults and no fault in the en edges, in closing the Rf
+gates at wake, or in the latch margin, range and headroom.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - id
+     - failing case
+     - severity
+     - what was done
+     - covered by
+   * - N1
+     - The plan named the second Rf gate for stage2 and stage3 only, and stage5's input falls in
+       sleep too.
+     - risk
+     - No change. The fifth stage is an instance of stage2 (design/ifchain.spice), so it has the
+       gate, and its input error at the release is printed (input5_release_mv).
+     - startup bench
+   * - N2
+     - The input-end NMOS leaks 2 to 6.7 nA at fast_hot with the input near 0 V in sleep, which
+       in the reviewer's RC-line model leaves the meander 39 to 73 mV low at the release, and 70
+       to 137 mV in the 250 kb/s mode.
+     - risk
+     - On the extracted strip the meanders are within 15.5 mV at the release at fast_hot, and
+       start-up there reads 11.5 ns. The 250 kb/s mode is not built; its bench must print the
+       same errors, and a stacked gate is the fix if they fail there.
+     - startup bench at fast_hot; the 250 kb/s bench, not yet built
+   * - N3
+     - The dummies' gates sit on pre_b, which is high through sleep, so gate tunnelling puts 1.1
+       to 1.4 nA into each input of stages 2 to 5 at fast_hot.
+     - risk
+     - Not changed. The input errors at the release read 0.06 to 0.20 mV at fast_hot. A gate
+       signal that is low in sleep (en and not pre) is the fix if the 250 kb/s mode shows it.
+     - startup bench at fast_hot
+   * - N4
+     - The pre input presents about 90 fF, on which the sequencer's kit flop falls in about
+       0.75 ns at slow_cold, so the gates turn off later than with the benches' 200 ohm source.
+     - wrong figure
+     - Confirmed. Scratch runs at slow_cold, 26 MHz, read 22.4 ns with pre from an inv_1, and
+       21.3 ns with a lighter control input as well. Listed in signoff/pending as the next work.
+     - signoff/pending (pre_input_drive)
+   * - N5
+     - The drivers draw a peak of 1 to 10 mA at the release, and the plan's via arrays meet
+       neither of Q1's options.
+     - risk
+     - The bounce was estimated with the buses' resistance (design notes): 11 to 25 mV at stage1's
+       taps for about 150 ps, which moves the output common mode by at most 1 mV after 5 ns. With
+       8 ohm in series with both supply pins of the whole strip, start-up at 26 MHz at slow_cold
+       read 14.1 ns against 13.3 ns.
+     - design notes
+   * - N6
+     - The input-end gate measures 33 kohm at mid-rail at slow_cold in the reviewer's run, not
+       27 kohm.
+     - design note
+     - Recorded as 27 to 33 kohm, small against 400 to 600 kohm of Rf.
+     - none
+   * - N7
+     - The plan's start-up figures came from edited copies of the extracted netlist at 26 MHz
+       only, and the dummy size is sensitive.
+     - risk
+     - The drawn dummies were run at every tone and locked corner and at the five crossings, and
+       the 5 ns release is recorded (README, doc/runs/).
+     - startup bench; make crossed-corners; make release-5ns

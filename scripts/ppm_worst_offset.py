@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import datetime
 import os
 import pathlib
@@ -100,7 +101,10 @@ def main():
         sys.exit("the offset run gave no samples")
     seed = max(samples, key=lambda key: abs(samples[key]))
 
-    results = {corner: ppm_with_seed(args.config, corner, seed) for corner in args.corners}
+    # The corners run side by side, each with its four phases in parallel
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
+        futures = {corner: pool.submit(ppm_with_seed, args.config, corner, seed) for corner in args.corners}
+        results = {corner: futures[corner].result() for corner in args.corners}
 
     # RECORD
     names = ("delta_26_mv", "delta_74_mv", "errors")

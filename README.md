@@ -19,13 +19,18 @@ met, and the design review (`doc/design_review.rst`) the faults found in the pla
 
 Each gain stage is a pseudo-differential pair of CMOS inverters with Nauta common-mode control
 (two self-loaded and two cross-coupled inverters), an rppd feedback resistor with a switch that
-opens in sleep, precharge transmission gates from input to output, and a PMOS header. The
+opens in sleep, precharge transmission gates from input to output, and a PMOS header. In stages
+2 to 5, whose inputs fall with the stage before in sleep, Rf opens at both ends, so the drawn
+meander keeps its awake level. Each stage input also carries a small NMOS dummy on pre_b, which
+takes back part of the precharge gate's channel charge at the release. The
 cap_cmim coupling capacitors keep their charge through sleep and every coupling node is
 precharged to its own bias point at wake-up, so no bias time constant is waited for. The
 rectifier's hold filters are reset to their replicas during the precharge, and its replica
 low-pass capacitors hold their level in sleep and are set to the precharged fifth-stage outputs
 at each wake, so every slot starts from one level, even after a pulse that saturates the strip. A SystemVerilog sequencer
-(`rtl/sequencer.sv`) drives en, pre and rel from the 100 MHz clock.
+(`rtl/sequencer.sv`) drives en, pre and rel from the 100 MHz clock. The control block buffers them
+for the drawn lines with the kit's inverters. pre_b comes from one sg13g2_inv_16 and pre_o from
+two, so the pre input presents about 90 fF to the sequencer.
 
 The whole strip is drawn as one macro. Each leaf cell has its own short KLayout script under
 `layout/` (one script draws the three stage cells from one floorplan), and `layout/ifchain.py`
@@ -166,6 +171,7 @@ make layout  # every leaf GDS, the strip's GDS and LEF in build/layout/, and the
 make noise-shares       # each stage's share of the input noise at tt, on the schematic (the extracted strip is flat)
 make ppm-worst-offset   # ppm at the three corners with the offset run's worst mismatch seed, recorded in doc/runs/
 make crossed-corners    # the short benches at five crossed corners, recorded in doc/runs/
+make release-5ns         # the startup bench with the precharge released 5 ns after enable, recorded in doc/runs/
 ```
 
 ## Tools
