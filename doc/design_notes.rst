@@ -495,28 +495,27 @@ Crossed corners
 ---------------
 
 ``make crossed-corners`` ran the ac, noise, stability, startup, ppm and overload benches once at
-five crossings of the specification's ranges, on the extracted strip of commit 74454dd, and
-recorded them in ``doc/runs/crossed_corners.txt``. That run shared the machine at the lowest
-priority, so its startup runs and one noise run passed signoff's 30-minute limit, and those two
-benches were run again on their own (recorded in the same file). The locked corners are unchanged.
+five crossings of the specification's ranges on the extracted strip of commit f79f559 (the repaired
+strip), with ``SIM_FLAGS="-j 5"`` beside other runs, and recorded them in
+``doc/runs/crossed_corners.txt``. The locked corners are unchanged.
 
 =================  ========  ========  ==========  ==========  ==========  ========  ============
 corner             gain dB   startup   noise       rise 26     rise 74     latch dB  overload
                              ns        nV/rtHz     mV          mV                    margin mV
 =================  ========  ========  ==========  ==========  ==========  ========  ============
-ss 1.08 V 85 C     39.6      22.9      5.26        18.8        7.7         13.4      6.7
-ff 1.08 V 85 C     41.5      17.8      4.34        19.1        12.1        13.5      12.0
-ff 1.32 V -20 C    43.9      13.2      not run     29.7        24.0        13.4      23.9
-ss, fast passives  38.9      22.2      4.55        23.5        9.6         13.4      7.6
-ff, slow passives  43.0      14.0      3.75        22.2        16.0        13.5      15.9
+ss 1.08 V 85 C     38.5      13.2      5.36        16.9        6.2         13.4      4.9
+ff 1.08 V 85 C     40.6      11.4      4.42        17.0        10.1        13.5      9.9
+ff 1.32 V -20 C    43.1      11.6      2.93        26.9        21.4        13.4      21.3
+ss, fast passives  37.8      13.4      4.63        21.6        7.8         13.4      1.9
+ff, slow passives  42.3      11.3      3.81        20.2        14.1        13.5      14.3
 =================  ========  ========  ==========  ==========  ==========  ========  ============
 
-Every detection, noise, stability and overload figure holds at the crossings that ran, and no
-symbol is decoded wrongly. Start-up misses 20 ns at the two ss crossings (22.9 and 22.2 ns), as it
-does at slow_cold. The noise run at ff, 1.32 V, -20 C did not finish within 30 minutes twice: its
-operating point under the default solver, which the .noise analyses keep, kept stepping with
-warnings from the rppd model's voltage range. That corner's noise is not known on the extracted
-strip.
+Every row holds at every crossing, and no symbol is decoded wrongly. Start-up is at most 13.4 ns
+(26 MHz at ss with fast passives), against 22.9 and 22.2 ns at the two ss crossings before this
+work, and the noise run at ff, 1.32 V, -20 C now finishes (2.93 nV/rtHz). The overload bench's
+pulse-first margin at ss with fast passives fell to 1.9 mV (7.6 mV before), where the empty slot
+after the saturating pulse reads -5.2 mV. No error follows from it, but it is the thinnest margin
+of the strip.
 
 Open items
 ----------
