@@ -51,13 +51,14 @@ of the extracted strip and of the rectifier block.
 | extracted netlist | `build/signoff/strip/netlists/ifchain.spice` | `signoff run signoff/strip.toml` (Magic, capacitance only) |
 | model | `model/ifchain.va` and the card fitted at each corner | `make model` |
 
-The strip measures 568 x 115 um (0.065 mm^2, DRC clean, LVS matched). The plan's budget was
-0.05 mm^2. The row is set by the stages, each about 112 um tall because of its Rf meanders, and by
+The strip measures 590 x 116 um (0.068 mm^2, DRC clean, LVS matched). The plan's budget was
+0.05 mm^2. The row is set by the stages, each about 115 um tall because of its Rf meanders, and by
 the coupling pairs between them, which leave the row half empty around each capacitor. The
-plan's wiring budgets are missed as well: the extraction of the CI run of 74454dd gives each stage
+plan's wiring budgets are missed as well: the extraction of the CI run of 74454dd gave each stage
 output 48 to 107 fF, each coupling node 21 to 44 fF and each control line 143 to 262 fF in all
-(cell wiring included), against 15, 10 and 60 fF of wiring in the plan. The gain budget that those
-budgets served, 38 dB at slow_cold, is met at 39.6 dB.
+(cell wiring included), against 15, 10 and 60 fF of wiring in the plan, and the control lines read
+150 to 262 fF in the extraction of the resized control block. Its drivers are sized for them. Magic extracts each injection dummy, whose drain and source are one net, with its whole
+diffusion area on one side, so the extracted gain is about 0.7 dB pessimistic (design notes).
 
 ## Results
 
