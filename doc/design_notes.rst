@@ -164,6 +164,11 @@ Release at 5 ns
     the sequencer's clock offers only 5 ns (its falling edge) and 10 ns. The release stays at
     10 ns and the 10 ns stretch row stays missed at 12.1 ns. A half-cycle precharge mode for
     the corners where it settles is the way to meet it.
+    On the repaired strip ``make release-5ns`` read 19.8, 100 (not settled) and 9.6 ns at tt,
+    slow_cold and fast_hot (``doc/runs/release_5ns.txt``). At slow_cold the stage2 and stage4
+    inputs are left 13.3 and 8.5 mV off at the release (0.8 and 0.04 mV with the 10 ns release),
+    so the fast-wake mode needs a shorter precharge time constant in the later stages as well as
+    in stage1.
 
 Stage1 input droop in sleep
     The startup bench prints the droop of the stage1 input common mode over the sleep before

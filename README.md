@@ -118,12 +118,15 @@ the mixer while the strip is awake is not tolerated (design notes). Per-stage no
 the stage hierarchy, which the flat extracted strip does not keep, so `make noise-shares` takes
 them on the schematic.
 
-With the worst of the 30 mismatch seeds (seed 1, -5.7 mV), ppm at four IF phases reads a lowest
-rise of 15.1 mV at tt, 7.9 mV at slow_cold and 13.0 mV at fast_hot, with no symbol decoded wrongly
-(`doc/runs/ppm_worst_offset.txt`, `make ppm-worst-offset` on the extracted strip of 74454dd).
-At the five crossed corners of `doc/runs/crossed_corners.txt` every detection, noise,
-stability and overload figure that ran holds, start-up misses 20 ns at the two ss crossings (22.9
-and 22.2 ns), and the noise run at ff, 1.32 V, -20 C did not finish within signoff's 30 minutes. What is not met or not built yet is listed, with its reason, in
+With the worst of the 30 mismatch seeds (seed 29, -7.0 mV), ppm at four IF phases reads a lowest
+rise of 13.2 mV at tt, 7.1 mV at slow_cold and 11.0 mV at fast_hot, with no symbol decoded wrongly
+(`doc/runs/ppm_worst_offset.txt`, `make ppm-worst-offset` on the repaired strip). At the five
+crossed corners of `doc/runs/crossed_corners.txt` every row holds: start-up reads 11.3 to 13.4 ns,
+the noise 2.93 to 5.36 nV/rtHz (ff, 1.32 V, -20 C now finishes) and the thinnest overload margin is
+1.9 mV at ss with fast passives. With the precharge released 5 ns after enable
+(`doc/runs/release_5ns.txt`, `make release-5ns`), start-up reads 19.8 ns at tt and 9.6 ns at
+fast_hot and does not settle at slow_cold, where the stage2 and stage4 inputs are left 13.3 and
+8.5 mV off at the release. What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which `make test` prints.
 
 ### Run time
