@@ -62,61 +62,67 @@ diffusion area on one side, so the extracted gain is about 0.7 dB pessimistic (d
 
 ## Results
 
-The figures below come from `make test` as `.ci/run` ran it on a clean clone of commit 74454dd
-on 2026-12-20 (27.7 minutes on 8 cores, exit 0). `signoff/strip.toml` and `signoff/stage1.toml`
-ended with SIGNOFF PASS. `signoff/ifchain.toml` ended with SIGNOFF OPEN: every row is met at every
-corner except start-up at slow_cold, which is listed in `signoff/pending` with its three attempts.
-Every chain figure comes from the whole strip simulated from its extraction (capacitance only).
-signoff's table labels the current, reset and model rows "on the schematic", because those benches
-also simulate kit cells or schematic blocks (the sequencer's kit-cell netlist, the rectifier block
-of the model fit) beside the extracted strip. The datasheet's table is generated from the same run.
+The figures below come from `make test` as `.ci/run` ran it on a clean clone of commit 4f75994 on
+2026-12-21 (28.7 minutes on 8 cores, exit 0). `signoff/ifchain.toml`, `signoff/strip.toml` and
+`signoff/stage1.toml` ended with SIGNOFF PASS. Every chain figure comes from the
+whole strip simulated from its extraction (capacitance only). signoff's table labels the current,
+reset and model rows "on the schematic", because those benches also simulate kit cells or
+schematic blocks (the sequencer's kit-cell netlist, the rectifier block of the model fit) beside
+the extracted strip. The datasheet's table is generated from the same run.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 | --- | --- | --- | --- | --- | --- |
-| gain, 26 to 74 MHz, from the source EMF to the rectifier input | at least 34 dB | 42.8 dB | 39.6 dB | 42.3 dB | whole strip extracted |
-| start-up, slot 3, worst of 26, 50 and 74 MHz | at most 20 ns | 16.1 ns | 38.1 ns, missed | 15.2 ns | whole strip extracted |
-| input noise, 26 to 74 MHz (.noise estimate, awake) | at most 6 nV/rtHz | 3.75 | 4.45 | 3.85 | whole strip extracted |
-| offset at the rectifier input, 3 sigma of 30 samples | within 50 mV | -7.5 to 6.4 mV | | | whole strip extracted |
-| detection, 1 mV at 26 MHz | at least 3 mV | 27.3 mV | 25.5 mV | 19.6 mV | whole strip extracted |
-| detection, 1 mV at 74 MHz | at least 3 mV | 17.9 mV | 10.3 mV | 14.4 mV | whole strip extracted |
+| gain, 26 to 74 MHz, from the source EMF to the rectifier input | at least 34 dB | 41.9 dB | 38.6 dB | 41.5 dB | whole strip extracted |
+| start-up, slot 3, worst of 26, 50 and 74 MHz | at most 20 ns | 11.3 ns | 13.3 ns | 11.5 ns | whole strip extracted |
+| input noise, 26 to 74 MHz (.noise estimate, awake) | at most 6 nV/rtHz | 3.82 | 4.52 | 3.92 | whole strip extracted |
+| offset at the rectifier input, 3 sigma of 30 samples | within 50 mV | -9.6 to 9.3 mV | | | whole strip extracted |
+| detection, 1 mV at 26 MHz | at least 3 mV | 25.0 mV | 23.6 mV | 17.3 mV | whole strip extracted |
+| detection, 1 mV at 74 MHz | at least 3 mV | 15.6 mV | 8.6 mV | 12.4 mV | whole strip extracted |
 | PPM symbols decoded wrongly | 0 | 0 | 0 | 0 | whole strip extracted |
 | average supply current, sequencer included | at most 220 uA | 203 uA | | | whole strip extracted, kit-cell sequencer |
-| latch margin, worst stage | at least 6 dB | 13.4 dB | 13.3 dB | 13.6 dB | whole strip extracted |
-| model against transistors, gain at 50 MHz | at most 1 dB | 0.04 dB | | | model |
+| latch margin, worst stage | at least 6 dB | 13.3 dB | 13.3 dB | 13.6 dB | whole strip extracted |
+| model against transistors, gain at 50 MHz | at most 1 dB | 0.11 dB | | | model |
 | sequencer testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL and gates, Icarus |
 | sequencer routing and DRC violations | 0 | 0 | | | OpenROAD flow |
 | sequencer worst slack, slow and fast corners, 5% derate | at least 0 ns | 0.41 ns (slow), 0.15 ns (fast) | | | OpenROAD flow |
 | symbols decoded wrongly after a saturating pulse (project row) | 0 | 0 | 0 | 0 | whole strip extracted |
-| rel after a reset 97 ns into a slot (project row) | at most 100 mV | 2.4 mV | 1.9 mV | 2.7 mV | kit-cell sequencer |
-| strip gain, drawn strip alone | at least 34 dB | 42.8 dB | 39.6 dB | 42.3 dB | whole strip extracted |
-| start-up at tt (stretch) | at most 10 ns | 16.1 ns, missed | | | whole strip extracted |
-| model noise against .noise (stretch) | at most 1 dB | 0.04 dB | | | model |
+| rel after a reset 97 ns into a slot (project row) | at most 100 mV | 2.4 mV | 1.9 mV | 2.5 mV | kit-cell sequencer |
+| strip gain, drawn strip alone | at least 34 dB | 41.9 dB | 38.6 dB | 41.5 dB | whole strip extracted |
+| start-up at tt (stretch) | at most 10 ns | 11.3 ns, missed | | | whole strip extracted |
+| model noise against .noise (stretch) | at most 1 dB | 0.01 dB | | | model |
 | 64-slot packets at 300 uV, 26 and 74 MHz (stretch) | 0 errors | 0, 0 | | | model |
 
-`signoff run signoff/strip.toml` in the same run gave zero DRC errors, an LVS match (203 devices,
-10 ports), a LEF abstract that agrees with the layout, 65,465 um2 and 3,475 fF of extracted wiring.
-`signoff run signoff/stage1.toml` gave zero DRC errors, an LVS match, 6,262 um2 and a latch margin
-of 13.30 dB worst. The four planted faults were caught: stage2's control inverters swapped in the
-netlist and the layout together (stability row, -8.9 dB), stage3's p-side Rf typed 23.08 um for
-1154 um in the netlist and the layout together (model row, 2.20 dB), rel released on the rising
-clock edge (testbench row) and stage1's cross-coupled gates drawn to their own drains (LVS).
+`signoff run signoff/strip.toml` in the same run gave zero DRC errors, an LVS match, a LEF abstract
+that agrees with the layout and 68,378 um2. `signoff run signoff/stage1.toml` gave zero DRC errors,
+an LVS match and 6,418 um2. The four planted faults were caught: stage2's control inverters swapped
+in the netlist and the layout together (stability row), stage3's p-side Rf typed 23.08 um for
+1154 um in the netlist and the layout together (model row), rel released on the rising clock edge
+(testbench row) and stage1's cross-coupled gates drawn to their own drains (LVS). The first
+clean-clone run of this work (commit 8f3da8f) failed the model row, because the rectifier sweep of
+the model bench counted a singular-matrix warning at the new stage5 switches. That deck now starts
+with gmin stepping, as the model's other decks do.
 
 Further figures printed by the same run:
 
 | figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| start-up at 26 / 50 / 74 MHz | 16.1 / 13.6 / 13.0 ns | 23.6 / 38.1 / 13.7 ns | 15.2 / 13.6 / 13.1 ns |
-| cold start, slot 1 | 58.9 ns | 100 (not settled) | 32.3 ns |
-| empty slot, det - det_ref | -0.38 mV | -0.23 mV | -1.04 mV |
-| common-mode gain at 50 MHz (output over input common mode) | 22.5 dB | 22.9 dB | 21.2 dB |
-| supply gain at 50 MHz (output common mode over vdd) | 14.8 dB | 15.6 dB | 13.7 dB |
-| overload margin, empty slot first / pulse slot first | 18.2 / 17.9 mV | 11.5 / 7.4 mV | 14.3 / 14.7 mV |
-| stage1 input droop in sleep / left at the release | 1.5 / 0.00 mV | 0.9 / -0.10 mV | 23.2 / -0.05 mV |
+| start-up at 26 / 50 / 74 MHz | 11.3 / 10.9 / 10.5 ns | 13.3 / 11.0 / 11.3 ns | 11.5 / 11.5 / 11.5 ns |
+| cold start, slot 1 | 56.7 ns | 100 (not settled) | 11.0 ns |
+| stage inputs 1 to 5, common-mode error at the release, mV | -0.09, -0.06, -0.24, -0.17, -0.03 | -0.30, -0.85, -1.12, -0.04, -0.55 | -0.09, -0.13, -0.16, -0.20, -0.06 |
+| the same 10 ns after the release, mV | 0.72, -0.90, 2.20, -2.07, 4.00 | 0.10, -0.56, 0.35, 0.35, -0.54 | 1.07, -1.37, 3.30, -3.04, 5.51 |
+| empty slot, det - det_ref | 1.19 mV | 0.44 mV | 1.30 mV |
+| common-mode gain at 50 MHz (output over input common mode) | 21.8 dB | 22.2 dB | 20.5 dB |
+| supply gain at 50 MHz (output common mode over vdd) | 14.2 dB | 15.0 dB | 13.1 dB |
+| overload margin, empty slot first / pulse slot first | 17.0 / 14.5 mV | 9.9 / 4.3 mV | 12.7 / 12.5 mV |
+| stage1 input droop in sleep / left at the release | 1.6 / -0.09 mV | 0.9 / -0.30 mV | 22.9 / -0.09 mV |
 
 The cold start is why the first three slots after power-up are not valid. A common-mode step of
 the mixer while the strip is awake is not tolerated (design notes). Per-stage noise shares need
 the stage hierarchy, which the flat extracted strip does not keep, so `make noise-shares` takes
-them on the schematic.
+them on the schematic. The start-up row is met with pre driven, like every bench's sequencer
+output, through 200 ohm with 100 ps edges. With pre from a kit inverter the 26 MHz start-up at
+slow_cold reads 22.4 ns in a scratch run, so the drive of the pre input is listed in
+`signoff/pending` (review finding N4).
 
 With the worst of the 30 mismatch seeds (seed 29, -7.0 mV), ppm at four IF phases reads a lowest
 rise of 13.2 mV at tt, 7.1 mV at slow_cold and 11.0 mV at fast_hot, with no symbol decoded wrongly
@@ -137,32 +143,32 @@ log tells what failed.
 
 `make test` prints each bench's run time after the signoff runs, from the run folders: the CPU
 time is the sum of its ngspice runs (each on one thread), and the wall time runs from its first
-start to its last end. In the CI run of 74454dd (the corners and samples run side by side on 8
-cores, with two recording runs of this section sharing the machine at the lowest priority):
+start to its last end. In the CI run of 4f75994 (the corners and samples run side by side on 8 cores)
+against the CI run of 74454dd, before this work:
 
-| bench | runs | CPU s | wall s | one run at tt, s (extracted strip, 74454dd) | one run at tt, s (stage1 extracted, ae2cc8d) |
-| --- | --- | --- | --- | --- | --- |
-| ac | 3 | 27 | 10 | 9 | 16 |
-| noise | 3 | 82 | 32 | 29 | 6 |
-| stability | 3 | 58 | 58 | 21 | 3 |
-| startup | 3 | 3341 | 1121 | 1104 | 472 |
-| offset | 30 | 1074 | 241 | 36 | 61 |
-| ppm | 3 | 1137 | 389 | 378 | 152 |
-| current | 1 | 644 | 644 | 644 | 447 |
-| overload | 3 | 780 | 310 | 260 | 103 |
-| reset | 3 | 354 | 215 | 128 | 110 |
-| model | 1 | 363 | 363 | 363 | 197 |
-| seq | 1 | 26 | 26 | not a transistor bench | |
-| flow | 1 | 173 | 173 | not a transistor bench | |
+| bench | runs | CPU s | wall s | CPU s in the CI run of 74454dd |
+| --- | --- | --- | --- | --- |
+| ac | 3 | 28 | 11 | 27 |
+| noise | 3 | 26 | 16 | 82 |
+| stability | 3 | 64 | 65 | 58 |
+| startup | 3 | 1742 | 610 | 3341 |
+| offset | 30 | 909 | 192 | 1074 |
+| ppm | 3 | 1350 | 469 | 1137 |
+| current | 1 | 747 | 747 | 644 |
+| overload | 3 | 1226 | 440 | 780 |
+| reset | 3 | 368 | 156 | 354 |
+| model | 1 | 412 | 412 | 363 |
+| seq | 1 | 31 | 31 | 26 |
+| flow | 1 | 204 | 204 | 173 |
+| all | | 7107 | | 8059 |
 
-The older figures come from `signoff sim` of commit ae2cc8d at tt on the same machine, with the
-recording runs also going on, and the offset run there is one sample with the old 200 ps step.
-The spec check of `signoff/ifchain.toml` took 1,126 s and its faults 348 s. On the extracted strip
-the transient benches run two to two and a half times longer (startup 2.3, ppm 2.5, overload 2.5)
-with KLU, and the default solver would have made them about nine times longer (design notes). The
-noise bench keeps the default solver and runs about five times longer. The stability bench now runs
-ten small analyses instead of two. The offset bench is shorter than before, since its step may
-grow in sleep, and the ac bench is faster with KLU.
+The startup bench's woken runs now step up to 2 ns through sleep and are paced over the measured
+wakes, the offset bench steps up to 10 ns and the reset bench up to 200 ps (design notes, with the
+old and new figures side by side). The startup bench's CPU fell from 3,341 to 1,742 s and the noise bench's from 82 to 26 s, but
+the overload, ppm and current benches of the repaired strip took 1.2 to 1.6 times their old CPU,
+so the chain benches took 7,107 CPU s against 8,059 before. The 5,500 CPU s aimed at for the modes
+that follow is missed, and so is the 25 minutes of wall time (28.7 minutes). The spec check of
+`signoff/ifchain.toml` took 1,036 s (1,126 s before), its critical path now the current bench.
 
 ## Other targets
 
