@@ -13,8 +13,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.out5p) v(xdut.out5n)
 * Most of the run is sleep with no tone, so the step may grow to 10 ns there. The slot edges are
-* breakpoints of their sources. Against a 2 ns limit the nominal figure moved by 7 uV at tt, and
-* a 200 ps limit moved it by 8 uV.
+* breakpoints of their sources. Against a 2 ns limit the nominal figure moved by 7 uV at tt.
 tran 50p 2.2u 0 10n
 let vdiff = v(xdut.out5p) - v(xdut.out5n)
 wrdata tran.dat vdiff

@@ -12,9 +12,9 @@ Xen_k1 en_b en_o vdd vss sg13g2_inv_1
 Xen_k2 en_o en_b vdd vss sg13g2_inv_1
 
 * PRECHARGE
-* Each output drives about 200 fF of drawn line besides the switch gates, which needs the largest
-* kit inverter for edges near 150 ps at slow_cold. The fanout of eight at the true chain's first
-* stage gives it the delay of the three-stage complement.
+* Each output drives about 200 fF of drawn line besides the switch gates, so both end in the
+* largest kit inverter. pre_b takes one stage from pre and pre_o two, so every precharge gate is
+* off within about 120 ps of pre's edge at slow_cold, and the pre input presents about 90 fF.
 Xpre_t1 pre_t pre vdd vss sg13g2_inv_16
 Xpre_t2 pre_o pre_t vdd vss sg13g2_inv_16
 Xpre_c1 pre_b pre vdd vss sg13g2_inv_16
