@@ -1,9 +1,13 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +26,7 @@ GAIN_MHZ = 50
 STRIP_AMPLITUDES_MV = (0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0)
 STARTUP_ENABLE = 405e-9  # s, after 400 ns asleep
 STARTUP_WINDOW = 95e-9  # s, awake part of a slot
+STARTUP_TONES = {"sine": ("0.2m", 0), "cosine": ("0.2m", 90), "none": ("0", 0)}  # amplitude (V), phase (deg)
 NOISE_STEP = 0.25e-9  # s, between input noise samples
 NOISE_RECORD = 12e-6  # s, of the noise run
 NOISE_SEED = 20261
@@ -39,6 +44,9 @@ class BenchError(RuntimeError):
     pass
 
 
+FAILURES = (BenchError, FitError, MeasureError, OSError)
+
+
 # DECKS AND RUNS
 
 class Runner:
@@ -46,6 +54,7 @@ class Runner:
         self.work = work
         self.fields = {"header": header, "netlist": netlist, "root": str(ROOT)}
         self.seconds = 0.0
+        self.lock = threading.Lock()
 
     def deck(self, template, name, **fields):
         text = (DECKS / template).read_text()
@@ -68,7 +77,8 @@ class Runner:
         with open(log, "w") as handle:
             status = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work, stdout=handle,
                                     stderr=subprocess.STDOUT).returncode
-        self.seconds += time.monotonic() - started
+        with self.lock:
+            self.seconds += time.monotonic() - started
         text = log.read_text(errors="replace")
         problem = NGSPICE_ERROR.search(text)
         if status != 0 or problem:
@@ -77,6 +87,22 @@ class Runner:
         missing = [output for output in outputs if not (self.work / output).is_file()]
         if missing:
             raise BenchError(f"{deck.name} wrote no {', '.join(missing)}, see {log}")
+
+
+def side_by_side(*tasks):
+    """Results of the tasks, each run on its own thread, in the order given. Every task is waited
+    for before a failure is raised, so that no ngspice run outlives the batch."""
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        futures = [pool.submit(task) for task in tasks]
+    errors = [future.exception() for future in futures if future.exception() is not None]
+    for error in errors:
+        if not isinstance(error, FAILURES):
+            raise error
+    if len(errors) == 1:
+        raise errors[0]
+    if errors:
+        raise BenchError("\n".join(str(error) for error in errors))
+    return [future.result() for future in futures]
 
 
 def complex_vectors(data, *names):
@@ -126,17 +152,18 @@ def fit_chain(runner):
 
 
 def fit_start(runner):
-    outputs = [f"startup_{strip}_{run}.dat" for strip in (0, 1) for run in ("sine", "cosine", "none")]
     record = STARTUP_ENABLE - 10e-9
-    runner.ngspice("startup.sp", *outputs, enable=f"{STARTUP_ENABLE:.4g}",
-                   stop=f"{STARTUP_ENABLE + STARTUP_WINDOW:.4g}", record=f"{record:.4g}")
 
-    def runs(strip):
-        return [read_wrdata(runner.work / f"startup_{strip}_{run}.dat", ("time", "vdiff"))
-                for run in ("sine", "cosine", "none")]
+    def run(strip, tone):
+        amplitude, phase = STARTUP_TONES[tone]
+        name = f"startup_{strip}_{tone}"
+        runner.ngspice("startup.sp", f"{name}.dat", name=name, awake=strip, tone_amp=amplitude, tone_phase=phase,
+                       output=f"{name}.dat", enable=f"{STARTUP_ENABLE:.4g}",
+                       stop=f"{STARTUP_ENABLE + STARTUP_WINDOW:.4g}", record=f"{record:.4g}")
+        return read_wrdata(runner.work / f"{name}.dat", ("time", "vdiff"))
 
-    woken = runs(0)
-    awake = runs(1)
+    runs = side_by_side(*[partial(run, strip, tone) for strip in (0, 1) for tone in STARTUP_TONES])
+    woken, awake = runs[:3], runs[3:]
     t = woken[0]["time"]
     t = t[(t >= STARTUP_ENABLE) & (t <= STARTUP_ENABLE + STARTUP_WINDOW)]
 
@@ -245,17 +272,19 @@ def model_packets(runner, fields, density):
     slots = list(range(3, 3 + 2 * PACKET_SYMBOLS))
     stop = FIRST_ENABLE + (slots[-1] - 1) * SLOT + HOLD + 10e-9
     write_noise(runner.work / "packet_noise.txt", density, stop + NOISE_STEP)
-    packets = {}
-    for mhz in (26, 74):
-        # Icarus cannot be started again after a reset, so each tone gets its own ngspice run
+
+    # Icarus cannot be started again after a reset, so each tone gets its own ngspice run
+    def packet(mhz):
         runner.ngspice("model_packet.sp", f"model_packet_{mhz}.dat", name=f"model_packet_{mhz}", tone_mhz=mhz,
                        noise_file="packet_noise.txt", noise_step=f"{NOISE_STEP:g}", stop=f"{stop:.6g}",
                        pulses=packet_pulses(symbols), **fields)
         run = read_wrdata(runner.work / f"model_packet_{mhz}.dat", ("time", "vdet", "enable"))
         holds = slot_holds(run["time"], run["enable"], slots, HOLD, FIRST_ENABLE, SLOT, 1e-9)
         deltas, errors = ppm_decode(run["time"], run["vdet"], holds, symbols)
-        packets[mhz] = errors, min(deltas) * 1e3
-    return packets
+        return errors, min(deltas) * 1e3
+
+    tones = (26, 74)
+    return dict(zip(tones, side_by_side(*[partial(packet, mhz) for mhz in tones])))
 
 
 # COMMAND
@@ -273,13 +302,19 @@ def main():
     figures = []
     try:
         # TRANSISTOR BLOCKS
-        card, op, freq, nodes = fit_chain(runner)
-        chain_out5 = nodes["out5"]
-        strip_gain = {"in5": abs(at_frequency(freq, nodes["in5"], GAIN_MHZ * 1e6)),
-                      "out5": abs(at_frequency(freq, chain_out5, GAIN_MHZ * 1e6))}
-        card["tau_start"] = fit_start(runner)
-        rectifier_card, rect_amplitudes, rect_rises, rect_phase = fit_rectifier(runner, op, strip_gain)
+        # The start-up transients need nothing from the chain, so they run beside the chain and rectifier
+        def chain_and_rectifier():
+            card, op, freq, nodes = fit_chain(runner)
+            strip_gain = {"in5": abs(at_frequency(freq, nodes["in5"], GAIN_MHZ * 1e6)),
+                          "out5": abs(at_frequency(freq, nodes["out5"], GAIN_MHZ * 1e6))}
+            return card, freq, nodes, strip_gain, fit_rectifier(runner, op, strip_gain)
+
+        chain, tau_start = side_by_side(chain_and_rectifier, partial(fit_start, runner))
+        card, freq, nodes, strip_gain, rectifier = chain
+        card["tau_start"] = tau_start
+        rectifier_card, rect_amplitudes, rect_rises, rect_phase = rectifier
         card.update(rectifier_card)
+        chain_out5 = nodes["out5"]
 
         # MODEL CARD AND COMPILE
         card_path = work / "ifchain_card.spice"
@@ -318,8 +353,8 @@ def main():
         # density that sizes the input source.
         transistor_noise = read_wrdata(work / "chain_noise.dat", ("frequency", "vn"))
         density = noise_average(transistor_noise["frequency"], transistor_noise["vn"])
-        noise = model_noise(runner, fields, density, freq, model_out5)
-        packets = model_packets(runner, fields, density)
+        noise, packets = side_by_side(partial(model_noise, runner, fields, density, freq, model_out5),
+                                      partial(model_packets, runner, fields, density))
 
         figures += [(f"fit_{name}", value) for name, value in card.items()]
         figures += [
@@ -336,10 +371,12 @@ def main():
             ("model_packet_least_26_mv", packets[26][1]),
             ("model_packet_least_74_mv", packets[74][1]),
         ]
-    except (BenchError, FitError, MeasureError, OSError) as error:
+    except FAILURES as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    figures += [("ngspice_s", runner.seconds), ("command_s", time.monotonic() - started)]
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures += [("ngspice_s", runner.seconds), ("command_s", time.monotonic() - started),
+                ("cpu_s", children.ru_utime + children.ru_stime)]
     print("\n".join(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}"
                     for name, value in figures))
     return 0

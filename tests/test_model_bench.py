@@ -1,4 +1,5 @@
 import math
+from functools import partial
 
 import numpy as np
 import pytest
@@ -70,3 +71,50 @@ def test_command_without_its_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main() == 1
+
+
+# RUNS SIDE BY SIDE
+
+GOOD_DECK = "good\nR1 a 0 1k\nV1 a 0 1\n.control\nset num_threads=1\nop\nwrdata good.dat v(a)\n.endc\n.end\n"
+
+
+def test_one_failing_run_fails_its_batch_with_its_log_named(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "DECKS", tmp_path)
+    (tmp_path / "good.sp").write_text(GOOD_DECK)
+    (tmp_path / "broken.sp").write_text("broken\nR1 a 0\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+    runner = Runner(tmp_path, "", "")
+    with pytest.raises(BenchError, match="broken.log"):
+        bench.side_by_side(partial(runner.ngspice, "good.sp", "good.dat"), partial(runner.ngspice, "broken.sp"))
+
+    # The good run was waited for, and its time counts
+    assert (tmp_path / "good.dat").is_file()
+    assert runner.seconds > 0
+
+
+def test_batch_gives_results_in_task_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "DECKS", tmp_path)
+    (tmp_path / "good.sp").write_text(GOOD_DECK)
+    runner = Runner(tmp_path, "", "")
+
+    def slow():
+        runner.ngspice("good.sp", "good.dat")
+        return "slow"
+
+    assert bench.side_by_side(slow, lambda: "quick") == ["slow", "quick"]
+
+
+def test_every_failed_run_of_a_batch_is_named():
+    def failing(log):
+        raise BenchError(f"ngspice failed, see {log}")
+
+    with pytest.raises(BenchError) as error:
+        bench.side_by_side(partial(failing, "a.log"), lambda: 1, partial(failing, "b.log"))
+    assert "a.log" in str(error.value) and "b.log" in str(error.value)
+
+
+def test_batch_lets_an_unexpected_error_through():
+    def broken():
+        raise TypeError("bug")
+
+    with pytest.raises(TypeError):
+        bench.side_by_side(lambda: 1, broken)

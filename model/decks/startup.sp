@@ -2,7 +2,7 @@ model fit: a 50 MHz tone after a wake-up from sleep, against the strip held awak
 
 * The strip starts from its awake operating point, sleeps from 5 ns and is enabled again at
 * enable. With awake=1 the same sources keep it awake and give it the same burst.
-.param awake=0 tone_amp=0.2m tone_phase=0
+.param awake=@awake@ tone_amp=@tone_amp@ tone_phase=@tone_phase@
 .param enable=@enable@ release={enable + 10n}
 
 .include @header@
@@ -39,24 +39,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.out5p) v(xdut.out5n)
-foreach strip 0 1
-  alterparam awake=$strip
-  alterparam tone_amp=0.2m
-  alterparam tone_phase=0
-  reset
-  tran 50p @stop@ @record@ 200p
-  let vdiff = v(xdut.out5p) - v(xdut.out5n)
-  wrdata startup_{$strip}_sine.dat vdiff
-  alterparam tone_phase=90
-  reset
-  tran 50p @stop@ @record@ 200p
-  let vdiff = v(xdut.out5p) - v(xdut.out5n)
-  wrdata startup_{$strip}_cosine.dat vdiff
-  alterparam tone_amp=0
-  reset
-  tran 50p @stop@ @record@ 200p
-  let vdiff = v(xdut.out5p) - v(xdut.out5n)
-  wrdata startup_{$strip}_none.dat vdiff
-end
+tran 50p @stop@ @record@ 200p
+let vdiff = v(xdut.out5p) - v(xdut.out5n)
+wrdata @output@ vdiff
 .endc
 .end
