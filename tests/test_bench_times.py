@@ -28,3 +28,21 @@ def test_bench_without_runs_fails(tmp_path):
     (tmp_path / "noise" / "tt").mkdir(parents=True)
     with pytest.raises(SystemExit):
         bench_times(tmp_path)
+
+
+def test_cpu_printed_by_the_command_replaces_its_span(tmp_path):
+    folder = tmp_path / "model" / "tt"
+    write_run(folder, 3000, 3120)
+    (folder / "run.log").write_text("model_gain_db = 43.05\ncommand_s = 120\ncpu_s = 610.5\n")
+    os.utime(folder / "run.log", (3120, 3120))
+    write_run(tmp_path / "model" / "ss", 3000, 3100)
+    assert bench_times(tmp_path)["model"] == (2, pytest.approx(710.5), pytest.approx(120))
+
+
+@pytest.mark.parametrize("line", ["cpu_s = ", "cpu_s = 12 s", "cpu_s = nan", "cpu_s = -3", "cpu_s = 1\ncpu_s = 2"])
+def test_unreadable_cpu_line_fails(tmp_path, line):
+    folder = tmp_path / "model" / "tt"
+    write_run(folder, 3000, 3120)
+    (folder / "run.log").write_text(f"command_s = 120\n{line}\n")
+    with pytest.raises(SystemExit):
+        bench_times(tmp_path)
