@@ -4,7 +4,16 @@ ifchain current: average supply current over a slot, sequencer as kit-cell trans
 * tolerance than the default, so this bench relaxes reltol to 1e-3.
 .option reltol=1e-3
 
+* The average is taken over the first slot, from its enable edge at 65.2 ns, and the run ends
+* there, at half the CPU of two slots. In one run of two slots at tt the first read 206.7 uA and
+* the second 203.5 uA: the first wake drew 2.01 mA on average over its first 20 ns against 1.90 mA,
+* and the sleeps drew the same. So the first slot is the higher of the two.
+
 .include $ROOT/benches/sequencer_sources.inc
+
+* CLOCK
+Vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+Rclk clk_src clk 50
 
 * SEQUENCER
 .include $ROOT/build/syn/sequencer.spice
@@ -24,7 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd#branch v(en)
-tran 100p 2.1u 0 500p
+tran 100p 1.08u 0 500p
 let idd = -vdd#branch
 wrdata tran.dat idd
 meas tran en_rise2 when v(en)=0.6 rise=2

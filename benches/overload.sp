@@ -18,6 +18,16 @@ Bsn sn 0 v = {vdd/2} + 0.02*v(wake) - 0.5*({sat_amp}*v(sat_gate)*sin(2*pi*{sat_f
 Rsp sp inp 500
 Rsn sn inn 500
 
+* TIME STEP
+* The run may take 2 ns steps, which only the sleeps use. Over every wake this 100 MHz sine on a
+* capacitor of its own, with no connection to the strip, makes the truncation-error control take
+* steps of 180 ps in the median and 450 ps at the 90th percentile there, against 120 and 500 ps
+* under the 500 ps limit that held the whole run before. At tt the margins moved by 0.1 mV against
+* that run, which took 387 s against 225 s.
+Vpace_gate pace_gate 0 pulse(0 1 100n 100p 100p 120n 1u)
+Bpace pace 0 v = v(pace_gate)*sin(2*pi*100e6*time)
+Cpace pace 0 1n
+
 * DEVICE UNDER TEST
 .include $ROOT/design/ifchain.spice
 Xdut inp inn iref en pre rel det det_ref vdd 0 ifchain
@@ -33,7 +43,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(det) v(det_ref)
-tran 50p 8.1u 0 500p
+tran 50p 8.1u 0 2n
 let vdet = v(det) - v(det_ref)
 wrdata tran.dat vdet
 

@@ -1,4 +1,4 @@
-ifchain reset: sequencer as kit-cell transistors, reset 97 ns into a slot
+ifchain reset: sequencer as kit-cell transistors, reset 97 ns into a slot, and the edge of pre
 
 * The reset falls between the fall of rel at 95 ns and the end of the slot, where both inputs of
 * the gate that forms rel are cleared together. The first slot starts on the clock edge at 65 ns.
@@ -22,7 +22,7 @@ Xcontrol en pre rel en_o en_b pre_o pre_b rel_o rel_b vdd 0 control
 
 .control
 set num_threads=1
-save v(rel) v(en) v(rst_n)
+save v(rel) v(en) v(rst_n) v(pre)
 * The step may grow to 200 ps. The default limit of 50 ps took 175 s at tt, 200 ps took 120 s,
 * and rel's peak moved from 2.41 to 2.48 mV.
 tran 50p 190n 0 200p
@@ -35,5 +35,16 @@ let en_after_v = en_after
 echo "rel_slot_v = $&rel_slot_v"
 echo "rel_runt_mv = $&rel_runt_mv"
 echo "en_after_v = $&en_after_v"
+
+* PRE EDGE
+* pre falls 10 ns into the first slot, at 75 ns, from the sequencer's own output buffer into the
+* control block's input: its 10 to 90 % fall there
+meas tran pre_high max v(pre) from=66n to=74n
+let pre_90 = 0.9*pre_high
+let pre_10 = 0.1*pre_high
+meas tran pre_t90 when v(pre)=$&pre_90 fall=1 td=70n
+meas tran pre_t10 when v(pre)=$&pre_10 fall=1 td=70n
+let pre_fall_ps = 1e12*(pre_t10 - pre_t90)
+echo "pre_fall_ps = $&pre_fall_ps"
 .endc
 .end

@@ -1,9 +1,8 @@
 * SUPPLY
 Vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 
-* CLOCK, RESET AND RUN
-Vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-Rclk clk_src clk 50
+* RESET AND RUN
+* The clock is the deck's own: 100 MHz, rising edges crossing half the supply at 5.05 ns + k 10 ns.
 Vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
 Rrst rst_src rst_n 200
 Vrun run_src 0 pwl(0 0 61n 0 61.1n {vdd})

@@ -7,12 +7,14 @@ ifchain startup: tones at 26, 50 and 74 MHz from the precharge release, against 
 .csparam tone_lead={tone_lead}
 
 * TIME STEP
-* The woken runs may take 2 ns steps, which only the sleep uses. Over the wakes of slots 1 and 3,
-* whose envelopes are measured, this 250 MHz sine on a capacitor of its own, with no connection to
+* The woken runs may take 5 ns steps, which only the sleeps use. Over the wake of slot 3, whose
+* envelope gives the start-up, this 250 MHz sine on a capacitor of its own, with no connection to
 * the strip, makes the truncation-error control take steps of 100 to 330 ps, close to the 200 ps
-* limit of the awake runs.
-Vpace_gate pace_gate 0 pulse(0 1 0.1u 100p 100p 100n 2u)
-Bpace pace 0 v = v(pace_gate)*sin(2*pi*250e6*time)
+* limit of the awake runs. Slot 1 gives only the cold start, and its 100 MHz sine allows about
+* twice those steps.
+Vpace_slot1 pace_slot1 0 pulse(0 1 0.1u 100p 100p 100n 10u)
+Vpace_slot3 pace_slot3 0 pulse(0 1 2.1u 100p 100p 100n 10u)
+Bpace pace 0 v = v(pace_slot1)*sin(2*pi*100e6*time) + v(pace_slot3)*sin(2*pi*250e6*time)
 Cpace pace 0 1n
 
 * DEVICE UNDER TEST
@@ -67,7 +69,7 @@ end
 * stage input leaves the precharge with some error against the awake strip.
 alterparam awake=0
 reset
-tran 50p 2.2u 0 2n
+tran 50p 2.2u 0 5n
 let vdiff = v(xdut.out5p) - v(xdut.out5n)
 let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
 wrdata woken_none.dat vdiff vcm
@@ -100,13 +102,13 @@ foreach mhz 26 50 74
   alterparam tone_mhz=$mhz
   alterparam tone_phase=0
   reset
-  tran 50p 2.2u 0 2n
+  tran 50p 2.2u 0 5n
   let vdiff = v(xdut.out5p) - v(xdut.out5n)
   let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
   wrdata woken_{$mhz}_sine.dat vdiff vcm
   alterparam tone_phase=90
   reset
-  tran 50p 2.2u 0 2n
+  tran 50p 2.2u 0 5n
   let vdiff = v(xdut.out5p) - v(xdut.out5n)
   let vcm = (v(xdut.out5p) + v(xdut.out5n))/2
   wrdata woken_{$mhz}_cosine.dat vdiff vcm

@@ -435,13 +435,25 @@ Supply of the precharge drivers (review finding Q1)
     buses, and their supply risers are via arrays, since single vias put about 27 ohm there.
 
 Drive of the pre input (review finding N4)
-    The two inv_16 inputs present about 90 fF at pre. The benches drive pre, like en and rel,
-    through 200 ohm with 100 ps edges, but the sequencer's kit flop falls in about 0.75 ns on that
-    load at slow_cold. Scratch copies of the startup deck at slow_cold, 26 MHz, read 22.4 ns with
-    pre from an sg13g2_inv_1 and 36.7 ns with pre falling over 0.9 ns. The control task's drivers,
-    with an inv_2 first stage on each chain, read 21.3 ns with the inv_1. The start-up at the low
-    band edge depends on the few hundred ps between the release and the gates' turn-off, and this
-    is listed in signoff/pending as the next work.
+    The two inv_16 inputs present about 90 fF at pre. The benches drove pre, like en and rel,
+    through 200 ohm with 100 ps edges, but the sequencer took pre straight from a kit flop. In
+    scratch copies of the reset deck, where the sequencer is kit-cell transistors loaded by the
+    control cells, pre fell from 90 to 10 % in 447, 637 and 379 ps at tt, slow_cold and fast_hot.
+    Scratch copies of the startup deck at slow_cold, 26 MHz, read 22.4 ns with pre from an
+    sg13g2_inv_1 and 36.7 ns with pre falling over 0.9 ns. The control task's drivers, with an
+    inv_2 first stage on each chain, read 21.3 ns with the inv_1. The start-up at the low band edge
+    depends on the few hundred ps between the release and the gates' turn-off.
+
+    Fix: the sequencer drives pre through an sg13g2_buf_16, and the SDC loads the port with
+    0.09 pF. In the same scratch decks pre now falls in 50, 69 and 43 ps, and the reset bench prints
+    this fall as a project row (pre_fall, at most 100 ps). Every bench with the slot sources, and
+    the ppm bench behind its co-simulated sequencer, now drives pre through the same kit buffer from
+    its 100 ps source edge, so the buffer's delay counts against the start-up. Scratch runs of the
+    startup deck at 26 MHz read 12.1, 15.5 and 11.6 ns at tt, slow_cold and fast_hot, against 11.3,
+    13.3 and 11.5 ns through 200 ohm. In the first flow run the floorplan's timing repair removed
+    the buffer and global placement put an sg13g2_buf_1 on the port, so the flow now marks the
+    buffer dont_touch before the floorplan and buffers no ports. The worst slack at the slow corner
+    went from 0.42 to 0.32 ns.
 
 Noise operating point at ff, 1.32 V, -20 C
     The noise run at this crossed corner had not finished within 30 minutes, twice. The plain
@@ -489,6 +501,65 @@ Startup bench time step
     pacing took 393 s against 407 s at tt, for the same reason. The offset bench went from a 2 ns
     to a 10 ns limit (34.5 s against 45.7 s for the nominal run at tt, figure -0.664 against
     -0.657 mV).
+
+CPU of the benches
+    The clean-clone CI run of 4f75994 took 7,107 CPU s in its benches against a budget of 5,500,
+    with the startup (1,742), ppm (1,350), overload (1,226), offset (909) and current (747) benches
+    the largest. Loading the PSP devices takes five sixths of a run (32 of 38 s in one offset sample
+    at tt), so the CPU follows the Newton iterations, and we cut steps in the sleeps, where nothing
+    is measured. Scratch
+    copies of each deck at tt, one run each on a shared machine:
+
+    - Overload: a 100 MHz pacing sine over every wake and 2 ns steps elsewhere took 225 s against
+      387 s. The 250 MHz sine tried before had made the wakes finer than their old 500 ps limit.
+    - ppm: the clock's pulse source puts four breakpoints in every period, after each of which
+      ngspice restarts at a tenth of the step, so the sleeps took 3.8 steps per ns. A clock with no
+      breakpoints at all took 405 s against 559 s, but the co-simulated sequencer then switches on
+      the first step after each clock edge, and the rises moved by 0.3 mV. The clock now keeps its
+      breakpoints only from 62.5 to 172.5 ns of each slot, where en, pre and rel switch, and is a
+      smooth clock of the same phase elsewhere, with the overload bench's pacing: 345 s. A clock
+      generated inside the Icarus model, or by a digital source, stopped on time-reversal errors
+      in the Icarus shim, because ngspice went back past an edge that Icarus had already taken.
+    - Current: the second of two slots read 203.5 uA and the first 206.7 uA in one run, so the
+      bench now ends after the first slot, the higher one, at half the run.
+    - Startup: 5 ns steps in the sleeps, and a 100 MHz pacing sine over slot 1, which gives only
+      the cold start, cut the woken runs from about 3,100 to 2,150 steps.
+    - The model's startup deck with 2 ns steps in its 400 ns sleep fitted a start-up constant of
+      2.26 ns against 2.06 ns, with either a 250 or a 500 MHz pacing sine, so it keeps its 200 ps
+      limit. The offset bench takes 1,415 steps a sample and has no sleep left to cut.
+
+    Old decks (CI run of 4f75994) against the new ones on the same strip, with pre still driven
+    through 200 ohm (overload margins empty first and pulse first, ppm rises at 26 and 74 MHz,
+    start-up at 26, 50 and 74 MHz):
+
+    .. list-table::
+       :header-rows: 1
+
+       * - corner
+         - overload, mV
+         - ppm, mV
+         - start-up, ns
+         - cold start, ns
+       * - tt
+         - 16.99, 14.45 / 17.08, 14.55
+         - 24.99, 15.62 / 25.00, 15.82
+         - 11.33, 10.93, 10.45 / 11.33, 10.92, 10.43
+         - 56.7 / 55.3
+       * - slow_cold
+         - 9.86, 4.27 / 9.96, 4.37
+         - 23.58, 8.55 / 23.60, 8.74
+         - 13.34, 11.03, 11.25 / 13.04, 11.01, 11.16
+         - 100 / 100
+       * - fast_hot
+         - 12.71, 12.51 / 12.76, 12.56
+         - 17.25, 12.40 / 17.26, 12.52
+         - 11.45, 11.45, 11.46 / 11.45, 11.46, 11.45
+         - 11.0 / 11.0
+
+    Every start-up is within 0.3 ns. The margins and rises moved by 0.2 mV or less,
+    the 74 MHz rise most, from the coarser steps over the wakes. The cold start at tt moved by
+    1.4 ns because the output common mode, which is still 2.7 mV apart between the two runs in slot
+    1, enters its 20 mV band on a slow tail there.
 
 Supply resistance of the buses
     The extraction is capacitance only, so the drop along the supply buses is not simulated. The

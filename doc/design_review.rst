@@ -638,8 +638,10 @@ gates at wake, or in the latch margin, range and headroom.
        0.75 ns at slow_cold, so the gates turn off later than with the benches' 200 ohm source.
      - wrong figure
      - Confirmed. Scratch runs at slow_cold, 26 MHz, read 22.4 ns with pre from an inv_1, and
-       21.3 ns with a lighter control input as well. Listed in signoff/pending as the next work.
-     - signoff/pending (pre_input_drive)
+       21.3 ns with a lighter control input as well. The sequencer now drives pre through an
+       sg13g2_buf_16, which falls in 43 to 69 ps on the control block's input, and the benches
+       drive pre through the same kit buffer.
+     - reset bench (pre_fall, at most 100 ps), startup bench
    * - N5
      - The drivers draw a peak of 1 to 10 mA at the release, and the plan's via arrays meet
        neither of Q1's options.

@@ -23,8 +23,11 @@ export FAST_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN AND PLACEMENT
+# No port buffers, so pre leaves through the sequencer's own 16x buffer
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/pre_floorplan.tcl
+export DONT_BUFFER_PORTS = 1
 
 # CLOCK TREE
 # The Liberty's fanout limit of 8 holds on the tree too.

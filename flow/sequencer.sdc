@@ -57,7 +57,9 @@ set_max_delay 10.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # OUTPUTS
-# en, pre and rel each drive an inv_1 and up to an inv_4 of the control block, with some wire.
-set_load 0.03 [get_ports {en pre rel}]
+# en drives an inv_2 and an inv_4 of the strip's control block and rel two inv_1, with some wire.
+# pre drives two inv_16, about 90 fF with its wire, through the sequencer's own 16x buffer.
+set_load 0.03 [get_ports {en rel}]
+set_load 0.09 [get_ports pre]
 set_output_delay -clock clk -max 2.0 [get_ports {en pre rel}]
 set_output_delay -clock clk -min 0.0 [get_ports {en pre rel}]

@@ -64,17 +64,18 @@ module sequencer (
     else                     high <= high + 4'd1;
 
   // OUTPUTS
+  logic pre_q;         // pre before its output buffer
   logic rel_set;       // rises on edge 2, clears on edge 10
   logic rel_allow;     // low from 95 ns to 105 ns and in reset
 
   always_ff @(posedge gated_clk or negedge reset_n)
     if (!reset_n) begin
       en      <= 1'b0;
-      pre     <= 1'b0;
+      pre_q   <= 1'b0;
       rel_set <= 1'b0;
     end else begin
       en      <= slot_start || (high == 4'd0 && low != 4'd0);
-      pre     <= slot_start;
+      pre_q   <= slot_start;
       rel_set <= high == 4'd0 && low >= 4'd2;
     end
 
@@ -86,5 +87,16 @@ module sequencer (
     else          rel_allow <= !(high == 4'd1 && low == 4'd0);
 
   assign rel = rel_set && rel_allow;
+
+  // PRECHARGE DRIVE
+  // pre drives the two largest inverters of the strip's control block, about 90 fF, and every
+  // precharge gate turns off from its falling edge. A flop alone falls in about 0.6 ns on that
+  // load at the slow corner, and start-up runs with edges that slow read 22 to 37 ns. The 16x
+  // buffer falls in under 100 ps. The flow keeps it (flow/pre_floorplan.tcl).
+`ifdef SYNTHESIS
+  sg13g2_buf_16 pre_buffer (.A(pre_q), .X(pre));
+`else
+  assign pre = pre_q;
+`endif
 
 endmodule

@@ -12,6 +12,10 @@ pre_osdi @osdi@
 .include @card@
 .include @root@/benches/sequencer_sources.inc
 
+* CLOCK
+Vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+Rclk clk_src clk 50
+
 * SEQUENCER
 .include @root@/syn/sequencer_cosim.spice
 Xseq clk rst_n run en_seq pre_seq rel_seq vdd 0 sequencer_cosim

@@ -30,7 +30,7 @@ low-pass capacitors hold their level in sleep and are set to the precharged fift
 at each wake, so every slot starts from one level, even after a pulse that saturates the strip. A SystemVerilog sequencer
 (`rtl/sequencer.sv`) drives en, pre and rel from the 100 MHz clock. The control block buffers them
 for the drawn lines with the kit's inverters. pre_b comes from one sg13g2_inv_16 and pre_o from
-two, so the pre input presents about 90 fF to the sequencer.
+two, so the pre input presents about 90 fF, and the sequencer drives it through an sg13g2_buf_16.
 
 The whole strip is drawn as one macro. Each leaf cell has its own short KLayout script under
 `layout/` (one script draws the three stage cells from one floorplan), and `layout/ifchain.py`
