@@ -1,6 +1,12 @@
 ifchain offset: differential voltage at the rectifier input in slot 3, with mismatch
 
 .param tone_amp=0 tone_phase=0
+
+* The figure is a settled level in slot 3, which needs no tighter tolerance than the default, so
+* this bench relaxes reltol to 1e-3. Three samples at tt moved by 21 to 55 uV against 1e-4, and
+* the first took 773 steps against 1,415.
+.option reltol=1e-3
+
 .include $ROOT/benches/slot_sources.inc
 
 * DEVICE UNDER TEST

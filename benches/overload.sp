@@ -19,12 +19,13 @@ Rsp sp inp 500
 Rsn sn inn 500
 
 * TIME STEP
-* The run may take 2 ns steps, which only the sleeps use. Over every wake this 100 MHz sine on a
-* capacitor of its own, with no connection to the strip, makes the truncation-error control take
-* steps of 180 ps in the median and 450 ps at the 90th percentile there, against 120 and 500 ps
-* under the 500 ps limit that held the whole run before. At tt the margins moved by 0.1 mV against
-* that run, which took 387 s against 225 s.
-Vpace_gate pace_gate 0 pulse(0 1 100n 100p 100p 120n 1u)
+* The run may take 2 ns steps, which the sleeps and the wakes without a tone use. Over the wakes
+* of slots 3, 5, 6 and 7, which carry a tone, this 100 MHz sine on a capacitor of its own, with no
+* connection to the strip, makes the truncation-error control take steps of 180 ps in the median
+* and 450 ps at the 90th percentile, against 120 and 500 ps under the 500 ps limit that held the
+* whole run before. At tt the margins moved by 0.1 mV against that run.
+Vpace_gate pace_gate 0 pwl(0 0 2100n 0 2100.1n 1 2220n 1 2220.1n 0 4100n 0 4100.1n 1 4220n 1 4220.1n 0
++ 5100n 0 5100.1n 1 5220n 1 5220.1n 0 6100n 0 6100.1n 1 6220n 1 6220.1n 0)
 Bpace pace 0 v = v(pace_gate)*sin(2*pi*100e6*time)
 Cpace pace 0 1n
 

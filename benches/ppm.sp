@@ -51,10 +51,12 @@ Rsp sp inp 500
 Rsn sn inn 500
 
 * TIME STEP
-* Over every wake this 100 MHz sine on a capacitor of its own, with no connection to the strip,
-* makes the truncation-error control take steps of a few hundred ps, as the 500 ps limit did that
-* held the whole run before; the sleeps take up to 2 ns.
-Vpace_gate pace_gate 0 pulse(0 1 {first_enable} 100p 100p 120n 1u)
+* Over the wakes of slots 3 and 6, which carry the pulses, this 100 MHz sine on a capacitor of its
+* own, with no connection to the strip, makes the truncation-error control take steps of a few
+* hundred ps, as the 500 ps limit did that held the whole run before. Elsewhere the steps may grow
+* to 2 ns.
+Vpace_gate pace_gate 0 pwl(0 0 {start26 - 20.1n} 0 {start26 - 20n} 1 {start26 + 100n} 1 {start26 + 100.1n} 0
++ {start74 - 20.1n} 0 {start74 - 20n} 1 {start74 + 100n} 1 {start74 + 100.1n} 0)
 Bpace pace 0 v = v(pace_gate)*sin(2*pi*100e6*time)
 Cpace pace 0 1n
 

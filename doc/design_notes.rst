@@ -524,9 +524,18 @@ CPU of the benches
       bench now ends after the first slot, the higher one, at half the run.
     - Startup: 5 ns steps in the sleeps, and a 100 MHz pacing sine over slot 1, which gives only
       the cold start, cut the woken runs from about 3,100 to 2,150 steps.
+    - Overload and ppm again: pacing only the wakes that carry a tone (slots 3, 5, 6 and 7, and
+      slots 3 and 6) took 209 s against 234 s and 286 s against 313 s, with the margins and rises
+      within 0.05 mV.
+    - Offset: a sample took 1,415 steps and has no sleep left to cut. Its figure is a settled
+      level, and with reltol at 1e-3 three samples moved by 21 to 55 uV and the first took 773
+      steps and 22.8 s against 32.6 s.
     - The model's startup deck with 2 ns steps in its 400 ns sleep fitted a start-up constant of
       2.26 ns against 2.06 ns, with either a 250 or a 500 MHz pacing sine, so it keeps its 200 ps
-      limit. The offset bench takes 1,415 steps a sample and has no sleep left to cut.
+      limit. Its six transients and its two packet runs now run side by side, which took the
+      command from 447 to 126 s of wall time at the same CPU.
+    - The reset bench with reltol at 1e-3 read a runt of 0.6 mV against 2.7 mV at fast_hot, so it
+      keeps 1e-4.
 
     Old decks (CI run of 4f75994) against the new ones on the same strip, with pre still driven
     through 200 ohm (overload margins empty first and pulse first, ppm rises at 26 and 74 MHz,
