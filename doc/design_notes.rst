@@ -165,10 +165,11 @@ Release at 5 ns
     10 ns and the 10 ns stretch row stays missed at 12.1 ns. A half-cycle precharge mode for
     the corners where it settles is the way to meet it.
     On the repaired strip ``make release-5ns`` read 19.8, 100 (not settled) and 9.6 ns at tt,
-    slow_cold and fast_hot (``doc/runs/release_5ns.txt``). At slow_cold the stage2 and stage4
-    inputs are left 13.3 and 8.5 mV off at the release (0.8 and 0.04 mV with the 10 ns release),
-    so the fast-wake mode needs a shorter precharge time constant in the later stages as well as
-    in stage1.
+    slow_cold and fast_hot. At slow_cold the stage2 and stage4 inputs were left 13.3 and 8.5 mV
+    off at the release (0.8 and 0.04 mV with the 10 ns release), so the fast-wake mode needs a
+    shorter precharge time constant in the later stages as well as in stage1. With pre from the
+    sequencer's kit buffer and the benches of 2626a87 it read 6.7, 100 and 6.6 ns, with the stage2
+    and stage4 inputs 11.4 and 7.3 mV off at slow_cold (``doc/runs/release_5ns.txt``).
 
 Stage1 input droop in sleep
     The startup bench prints the droop of the stage1 input common mode over the sleep before
@@ -570,6 +571,11 @@ CPU of the benches
     1.4 ns because the output common mode, which is still 2.7 mV apart between the two runs in slot
     1, enters its 20 mV band on a slow tail there.
 
+    In the clean-clone CI run of 2626a87 the benches took 5,152 CPU s and ``.ci/run`` 15.6 minutes.
+    The clean-clone run of da5b79c, before the offset, ppm and overload changes above, took
+    6,809 CPU s, with its offset bench, still as in 4f75994, at 1,298 s against 909 s, so the
+    machine's speed alone moved the figures by up to about 40 %.
+
 Supply resistance of the buses
     The extraction is capacitance only, so the drop along the supply buses is not simulated. The
     first buses were 1.2 um of Metal4 over 450 um, about 33 ohm at about 88 mohm/sq, so
@@ -580,27 +586,27 @@ Crossed corners
 ---------------
 
 ``make crossed-corners`` ran the ac, noise, stability, startup, ppm and overload benches once at
-five crossings of the specification's ranges on the extracted strip of commit f79f559 (the repaired
-strip), with ``SIM_FLAGS="-j 5"`` beside other runs, and recorded them in
-``doc/runs/crossed_corners.txt``. The locked corners are unchanged.
+five crossings of the specification's ranges on the extracted strip, with pre from the
+sequencer's kit buffer and the benches of commit 2626a87, with ``SIM_FLAGS="-j 5"`` beside another
+run, and recorded them in ``doc/runs/crossed_corners.txt``. The locked corners are unchanged.
 
 =================  ========  ========  ==========  ==========  ==========  ========  ============
 corner             gain dB   startup   noise       rise 26     rise 74     latch dB  overload
                              ns        nV/rtHz     mV          mV                    margin mV
 =================  ========  ========  ==========  ==========  ==========  ========  ============
-ss 1.08 V 85 C     38.5      13.2      5.36        16.9        6.2         13.4      4.9
-ff 1.08 V 85 C     40.6      11.4      4.42        17.0        10.1        13.5      9.9
-ff 1.32 V -20 C    43.1      11.6      2.93        26.9        21.4        13.4      21.3
-ss, fast passives  37.8      13.4      4.63        21.6        7.8         13.4      1.9
-ff, slow passives  42.3      11.3      3.81        20.2        14.1        13.5      14.3
+ss 1.08 V 85 C     38.5      14.8      5.36        17.0        6.4         13.4      5.0
+ff 1.08 V 85 C     40.6      12.2      4.42        17.0        10.3        13.5      9.8
+ff 1.32 V -20 C    43.1      11.7      2.93        26.9        21.5        13.4      21.2
+ss, fast passives  37.8      15.3      4.63        21.7        7.9         13.4      2.1
+ff, slow passives  42.3      11.5      3.81        20.2        14.2        13.5      14.3
 =================  ========  ========  ==========  ==========  ==========  ========  ============
 
-Every row holds at every crossing, and no symbol is decoded wrongly. Start-up is at most 13.4 ns
-(26 MHz at ss with fast passives), against 22.9 and 22.2 ns at the two ss crossings before this
-work, and the noise run at ff, 1.32 V, -20 C now finishes (2.93 nV/rtHz). The overload bench's
-pulse-first margin at ss with fast passives fell to 1.9 mV (7.6 mV before), where the empty slot
-after the saturating pulse reads -5.2 mV. No error follows from it, but it is the thinnest margin
-of the strip.
+Every row holds at every crossing, and no symbol is decoded wrongly. Start-up is at most 15.3 ns
+(26 MHz at ss with fast passives). It read 22.9 and 22.2 ns at the two ss crossings before the
+start-up repair, and 13.2 and 13.4 ns after it with pre through 200 ohm. The noise run at ff,
+1.32 V, -20 C finishes (2.93 nV/rtHz). The overload bench's pulse-first margin at ss with fast
+passives is 2.1 mV (7.6 mV before the start-up repair), where the empty slot after the saturating
+pulse reads -5.0 mV. No error follows from it, but it is the thinnest margin of the strip.
 
 Open items
 ----------
@@ -610,8 +616,8 @@ Open items
 - On the extracted strip the stage3 and stage4 poles are 267 and 234 MHz at tt and 145 and
   130 MHz at slow_cold (ac bench, CI run of 74454dd), below the 300 MHz aimed at for slow_cold.
 - The mirror tails leak up to 16 nA each in sleep at fast_hot (first cut).
-- Start-up depends on how fast the precharge gates turn off after pre falls (drive of the pre
-  input, above), listed in signoff/pending.
+- Start-up depends on how fast the precharge gates turn off after pre falls. The reset bench
+  holds the sequencer's pre edge to 100 ps (drive of the pre input, above).
 - The extracted dummies carry their whole diffusion area on one side, so the extracted gain is
   about 0.7 dB pessimistic.
 - The input-end Rf gates and the dummies leak into the stage inputs in sleep at fast_hot (review

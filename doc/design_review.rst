@@ -529,7 +529,8 @@ slot 3 at slow_cold. Trial edits of a copy of the extracted netlist separated th
      - Input-end Rf switches in stages 2 to 5, pre and pre_b drivers from the kit's largest
        inverter (off 70 and 120 ps after the pre input at slow_cold), en_o falling with en_b's
        rise, and a quarter-size injection dummy on every stage input for the 26 MHz edge (design
-       notes). Start-up reads 11.3, 13.3 and 11.5 ns at tt, slow_cold and fast_hot.
+       notes). Start-up read 11.3, 13.3 and 11.5 ns at tt, slow_cold and fast_hot, and reads
+       12.0, 15.0 and 11.6 ns with pre from the sequencer's kit buffer (N4).
      - startup bench, with each stage input's error at the release and 10 ns later
    * - M2
      - The start-up row, once met, stood in signoff/pending.
@@ -539,9 +540,12 @@ slot 3 at slow_cold. Trial edits of a copy of the extracted netlist separated th
    * - M3
      - CI took 27 to 29.5 minutes, with the startup bench as the critical path.
      - risk to the 30-minute aim
-     - The startup bench's woken runs step up to 2 ns through sleep and are paced over the
-       measured wakes, the offset bench steps up to 10 ns and the reset bench up to 200 ps, each
-       compared with the old deck (design notes).
+     - The startup bench's woken runs step up to 5 ns through sleep and are paced over the
+       measured wakes, the overload and ppm benches step up to 2 ns and are paced over the wakes
+       with a tone, the ppm clock keeps its breakpoints only around the sequencer's output edges,
+       the current bench averages one slot, the offset bench runs at reltol 1e-3 and the model
+       bench runs its transients side by side, each compared with the old deck (design notes).
+       CI took 15.6 minutes and the benches 5,152 CPU s in the run of 2626a87.
      - bench times in the CI log
    * - M4
      - The crossed-corner noise run at ff, 1.32 V, -20 C never finished.

@@ -62,33 +62,35 @@ diffusion area on one side, so the extracted gain is about 0.7 dB pessimistic (d
 
 ## Results
 
-The figures below come from `make test` as `.ci/run` ran it on a clean clone of commit 4f75994 on
-2026-12-21 (28.7 minutes on 8 cores, exit 0). `signoff/ifchain.toml`, `signoff/strip.toml` and
-`signoff/stage1.toml` ended with SIGNOFF PASS. Every chain figure comes from the
-whole strip simulated from its extraction (capacitance only). signoff's table labels the current,
-reset and model rows "on the schematic", because those benches also simulate kit cells or
-schematic blocks (the sequencer's kit-cell netlist, the rectifier block of the model fit) beside
-the extracted strip. The datasheet's table is generated from the same run.
+The figures below come from `make test` as `.ci/run` ran it on a clean clone of commit 2626a87 on
+2026-12-21 (15.6 minutes on 8 cores, exit 0). `signoff/ifchain.toml`, `signoff/strip.toml` and
+`signoff/stage1.toml` ended with SIGNOFF PASS. Every chain figure comes from the whole strip
+simulated from its extraction (capacitance only). signoff's table labels most chain rows "on the
+schematic", because those benches also simulate kit cells or schematic blocks beside the extracted
+strip: the sequencer's output buffer on pre (sg13g2_buf_16), the sequencer's kit-cell netlist in
+the current and reset benches, and the rectifier block of the model fit. The datasheet's table is
+generated from the same run.
 
 | row | limit | tt | slow_cold | fast_hot | source |
 | --- | --- | --- | --- | --- | --- |
 | gain, 26 to 74 MHz, from the source EMF to the rectifier input | at least 34 dB | 41.9 dB | 38.6 dB | 41.5 dB | whole strip extracted |
-| start-up, slot 3, worst of 26, 50 and 74 MHz | at most 20 ns | 11.3 ns | 13.3 ns | 11.5 ns | whole strip extracted |
+| start-up, slot 3, worst of 26, 50 and 74 MHz | at most 20 ns | 12.0 ns | 15.0 ns | 11.6 ns | whole strip extracted, pre from the kit buffer |
 | input noise, 26 to 74 MHz (.noise estimate, awake) | at most 6 nV/rtHz | 3.82 | 4.52 | 3.92 | whole strip extracted |
-| offset at the rectifier input, 3 sigma of 30 samples | within 50 mV | -9.6 to 9.3 mV | | | whole strip extracted |
+| offset at the rectifier input, 3 sigma of 30 samples | within 50 mV | -7.7 to 5.7 mV | | | whole strip extracted |
 | detection, 1 mV at 26 MHz | at least 3 mV | 25.0 mV | 23.6 mV | 17.3 mV | whole strip extracted |
-| detection, 1 mV at 74 MHz | at least 3 mV | 15.6 mV | 8.6 mV | 12.4 mV | whole strip extracted |
+| detection, 1 mV at 74 MHz | at least 3 mV | 15.8 mV | 8.7 mV | 12.5 mV | whole strip extracted |
 | PPM symbols decoded wrongly | 0 | 0 | 0 | 0 | whole strip extracted |
-| average supply current, sequencer included | at most 220 uA | 203 uA | | | whole strip extracted, kit-cell sequencer |
-| latch margin, worst stage | at least 6 dB | 13.3 dB | 13.3 dB | 13.6 dB | whole strip extracted |
+| average supply current, sequencer included | at most 220 uA | 207 uA | | | whole strip extracted, kit-cell sequencer |
+| latch margin, worst stage | at least 6 dB | 13.6 dB | 13.3 dB | 13.3 dB | whole strip extracted |
 | model against transistors, gain at 50 MHz | at most 1 dB | 0.11 dB | | | model |
 | sequencer testbench failures, unknowns after reset | 0, 0 | 0, 0 | | | RTL and gates, Icarus |
 | sequencer routing and DRC violations | 0 | 0 | | | OpenROAD flow |
-| sequencer worst slack, slow and fast corners, 5% derate | at least 0 ns | 0.41 ns (slow), 0.15 ns (fast) | | | OpenROAD flow |
+| sequencer worst slack, slow and fast corners, 5% derate | at least 0 ns | 0.32 ns (slow), 0.16 ns (fast) | | | OpenROAD flow |
 | symbols decoded wrongly after a saturating pulse (project row) | 0 | 0 | 0 | 0 | whole strip extracted |
-| rel after a reset 97 ns into a slot (project row) | at most 100 mV | 2.4 mV | 1.9 mV | 2.5 mV | kit-cell sequencer |
+| rel after a reset 97 ns into a slot (project row) | at most 100 mV | 2.4 mV | 1.9 mV | 2.7 mV | kit-cell sequencer |
+| pre's fall at the strip's pin, 10 to 90 % (project row) | at most 100 ps | 51 ps | 69 ps | 43 ps | kit-cell sequencer |
 | strip gain, drawn strip alone | at least 34 dB | 41.9 dB | 38.6 dB | 41.5 dB | whole strip extracted |
-| start-up at tt (stretch) | at most 10 ns | 11.3 ns, missed | | | whole strip extracted |
+| start-up at tt (stretch) | at most 10 ns | 12.0 ns, missed | | | whole strip extracted |
 | model noise against .noise (stretch) | at most 1 dB | 0.01 dB | | | model |
 | 64-slot packets at 300 uV, 26 and 74 MHz (stretch) | 0 errors | 0, 0 | | | model |
 
@@ -97,42 +99,40 @@ that agrees with the layout and 68,378 um2. `signoff run signoff/stage1.toml` ga
 an LVS match and 6,418 um2. The four planted faults were caught: stage2's control inverters swapped
 in the netlist and the layout together (stability row), stage3's p-side Rf typed 23.08 um for
 1154 um in the netlist and the layout together (model row), rel released on the rising clock edge
-(testbench row) and stage1's cross-coupled gates drawn to their own drains (LVS). The first
-clean-clone run of this work (commit 8f3da8f) failed the model row, because the rectifier sweep of
-the model bench counted a singular-matrix warning at the new stage5 switches. That deck now starts
-with gmin stepping, as the model's other decks do.
+(testbench row) and stage1's cross-coupled gates drawn to their own drains (LVS).
 
 Further figures printed by the same run:
 
 | figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| start-up at 26 / 50 / 74 MHz | 11.3 / 10.9 / 10.5 ns | 13.3 / 11.0 / 11.3 ns | 11.5 / 11.5 / 11.5 ns |
-| cold start, slot 1 | 56.7 ns | 100 (not settled) | 11.0 ns |
-| stage inputs 1 to 5, common-mode error at the release, mV | -0.09, -0.06, -0.24, -0.17, -0.03 | -0.30, -0.85, -1.12, -0.04, -0.55 | -0.09, -0.13, -0.16, -0.20, -0.06 |
-| the same 10 ns after the release, mV | 0.72, -0.90, 2.20, -2.07, 4.00 | 0.10, -0.56, 0.35, 0.35, -0.54 | 1.07, -1.37, 3.30, -3.04, 5.51 |
-| empty slot, det - det_ref | 1.19 mV | 0.44 mV | 1.30 mV |
+| start-up at 26 / 50 / 74 MHz | 12.0 / 11.6 / 11.3 ns | 15.0 / 12.7 / 11.7 ns | 11.6 / 11.6 / 11.6 ns |
+| cold start, slot 1 | 54.4 ns | 100 (not settled) | 11.4 ns |
+| stage inputs 1 to 5, common-mode error at the release, mV | -0.07, -0.04, -0.25, -0.16, -0.03 | -0.24, -0.51, -1.04, 0.08, -0.51 | -0.09, -0.12, -0.16, -0.20, -0.06 |
+| the same 10 ns after the release, mV | 0.79, -1.06, 2.41, -2.35, 4.42 | 0.29, -0.66, 0.65, 0.11, -0.08 | 1.13, -1.54, 3.53, -3.33, 5.94 |
+| empty slot, det - det_ref | 1.31 mV | 0.64 mV | 1.44 mV |
 | common-mode gain at 50 MHz (output over input common mode) | 21.8 dB | 22.2 dB | 20.5 dB |
 | supply gain at 50 MHz (output common mode over vdd) | 14.2 dB | 15.0 dB | 13.1 dB |
-| overload margin, empty slot first / pulse slot first | 17.0 / 14.5 mV | 9.9 / 4.3 mV | 12.7 / 12.5 mV |
-| stage1 input droop in sleep / left at the release | 1.6 / -0.09 mV | 0.9 / -0.30 mV | 22.9 / -0.09 mV |
+| overload margin, empty slot first / pulse slot first | 17.0 / 14.5 mV | 10.0 / 4.4 mV | 12.7 / 12.4 mV |
+| stage1 input droop in sleep / left at the release | 1.6 / -0.07 mV | 0.9 / -0.24 mV | 22.9 / -0.09 mV |
 
 The cold start is why the first three slots after power-up are not valid. A common-mode step of
 the mixer while the strip is awake is not tolerated (design notes). Per-stage noise shares need
 the stage hierarchy, which the flat extracted strip does not keep, so `make noise-shares` takes
-them on the schematic. The start-up row is met with pre driven, like every bench's sequencer
-output, through 200 ohm with 100 ps edges. With pre from a kit inverter the 26 MHz start-up at
-slow_cold reads 22.4 ns in a scratch run, so the drive of the pre input is listed in
-`signoff/pending` (review finding N4).
+them on the schematic. The start-up row is met with pre from the sequencer's own output cell, an
+sg13g2_buf_16 fed by a 100 ps edge, whose delay counts against the start-up. Through 200 ohm, as
+before, the same strip read 11.3, 13.3 and 11.5 ns, and with pre from a kit inverter it read
+22.4 ns at slow_cold, 26 MHz (design notes, review finding N4).
 
-With the worst of the 30 mismatch seeds (seed 29, -7.0 mV), ppm at four IF phases reads a lowest
-rise of 13.2 mV at tt, 7.1 mV at slow_cold and 11.0 mV at fast_hot, with no symbol decoded wrongly
-(`doc/runs/ppm_worst_offset.txt`, `make ppm-worst-offset` on the repaired strip). At the five
-crossed corners of `doc/runs/crossed_corners.txt` every row holds: start-up reads 11.3 to 13.4 ns,
-the noise 2.93 to 5.36 nV/rtHz (ff, 1.32 V, -20 C now finishes) and the thinnest overload margin is
-1.9 mV at ss with fast passives. With the precharge released 5 ns after enable
-(`doc/runs/release_5ns.txt`, `make release-5ns`), start-up reads 19.8 ns at tt and 9.6 ns at
-fast_hot and does not settle at slow_cold, where the stage2 and stage4 inputs are left 13.3 and
-8.5 mV off at the release. What is not met or not built yet is listed, with its reason, in
+With the worst of the 30 mismatch seeds (seed 19, 6.2 mV), ppm at four IF phases reads a lowest
+rise of 15.1 mV at tt, 8.6 mV at slow_cold and 12.3 mV at fast_hot, with no symbol decoded wrongly
+(`doc/runs/ppm_worst_offset.txt`, `make ppm-worst-offset`). At the five crossed corners of
+`doc/runs/crossed_corners.txt` every row holds: start-up reads 11.5 to 15.3 ns, the noise 2.93 to
+5.36 nV/rtHz and the thinnest overload margin is 2.1 mV at ss with fast passives. With the
+precharge released 5 ns after enable (`doc/runs/release_5ns.txt`, `make release-5ns`), start-up
+reads 6.7 ns at tt and 6.6 ns at fast_hot and does not settle at slow_cold, where the stage2 and
+stage4 inputs are left 11.4 and 7.3 mV off at the release. The records were made with the
+benches of commit 2626a87 (the 5 ns release with those of da5b79c, whose startup bench is the
+same). What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which `make test` prints.
 
 ### Run time
@@ -142,33 +142,36 @@ times, every check and item that did not pass and each run's verdict, so that th
 log tells what failed.
 
 `make test` prints each bench's run time after the signoff runs, from the run folders: the CPU
-time is the sum of its ngspice runs (each on one thread), and the wall time runs from its first
-start to its last end. In the CI run of 4f75994 (the corners and samples run side by side on 8 cores)
-against the CI run of 74454dd, before this work:
+time is the sum of its ngspice runs (each on one thread), or the CPU that a command reports for
+runs it starts side by side (the model bench), and the wall time runs from its first start to its
+last end. In the CI run of 2626a87 (the corners and samples run side by side on 8 cores) against
+the CI run of 4f75994, before this work:
 
-| bench | runs | CPU s | wall s | CPU s in the CI run of 74454dd |
+| bench | runs | CPU s | wall s | CPU s in the CI run of 4f75994 |
 | --- | --- | --- | --- | --- |
-| ac | 3 | 28 | 11 | 27 |
-| noise | 3 | 26 | 16 | 82 |
-| stability | 3 | 64 | 65 | 58 |
-| startup | 3 | 1742 | 610 | 3341 |
-| offset | 30 | 909 | 192 | 1074 |
-| ppm | 3 | 1350 | 469 | 1137 |
-| current | 1 | 747 | 747 | 644 |
-| overload | 3 | 1226 | 440 | 780 |
-| reset | 3 | 368 | 156 | 354 |
-| model | 1 | 412 | 412 | 363 |
-| seq | 1 | 31 | 31 | 26 |
-| flow | 1 | 204 | 204 | 173 |
-| all | | 7107 | | 8059 |
+| ac | 3 | 33 | 12 | 28 |
+| noise | 3 | 29 | 19 | 26 |
+| stability | 3 | 76 | 76 | 64 |
+| startup | 3 | 1720 | 578 | 1742 |
+| offset | 30 | 644 | 136 | 909 |
+| ppm | 3 | 895 | 303 | 1350 |
+| current | 1 | 403 | 403 | 747 |
+| overload | 3 | 542 | 189 | 1226 |
+| reset | 3 | 248 | 107 | 368 |
+| model | 1 | 385 | 141 | 412 |
+| seq | 1 | 23 | 23 | 31 |
+| flow | 1 | 154 | 154 | 204 |
+| all | | 5152 | | 7107 |
 
-The startup bench's woken runs now step up to 2 ns through sleep and are paced over the measured
-wakes, the offset bench steps up to 10 ns and the reset bench up to 200 ps (design notes, with the
-old and new figures side by side). The startup bench's CPU fell from 3,341 to 1,742 s and the noise bench's from 82 to 26 s, but
-the overload, ppm and current benches of the repaired strip took 1.2 to 1.6 times their old CPU,
-so the chain benches took 7,107 CPU s against 8,059 before. The 5,500 CPU s aimed at for the modes
-that follow is missed, and so is the 25 minutes of wall time (28.7 minutes). The spec check of
-`signoff/ifchain.toml` took 1,036 s (1,126 s before), its critical path now the current bench.
+The chain benches took 5,152 CPU s, within the 5,500 aimed at for the modes that follow, and the
+whole of `.ci/run` 15.6 minutes (spec check 653 s, planted faults 124 s). The sleeps of the
+overload, ppm and startup benches take long steps, and only the wakes that carry a tone are paced
+finely. The ppm bench's clock keeps its breakpoints only around the sequencer's output edges. The
+current bench averages the first slot only, the offset bench runs at reltol 1e-3, and the model
+bench runs its independent transients side by side (design notes, with the old and new figures
+side by side). An earlier clean-clone run of this work (da5b79c, before the offset, ppm and
+overload changes) took 6,809 CPU s in all. Its offset bench, still as in 4f75994, took 1,298 s
+against 909 s, so the machine's speed alone moves these figures by up to about 40 %.
 
 ## Other targets
 
