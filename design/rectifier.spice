@@ -44,9 +44,9 @@ XR2r mid_ref det_ref vss rppd w=0.5u l=57.5u b=0 $ copy of XR2
 XC2r det_ref vss cap_cmim w=14.8u l=14.8u $ copy of XC2
 
 * FILTER RESET
-* While pre is high each filter node is shorted to its replica, so every slot starts from one level
-* and a saturated slot leaves nothing in the next. Minimum length gives the highest threshold, and
-* the switches stay above 80 Mohm across the held det - det_ref at fast_hot.
+* While pre is high each filter node is shorted to its replica, so the filter starts every slot
+* from one level and keeps nothing of a saturated slot. Minimum length gives the highest
+* threshold, and the switches stay above 80 Mohm across the held det - det_ref at fast_hot.
 XSmid mid pre mid_ref vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ 1.2 to 1.8 kohm at slow_cold, about 1.5 ns against C1 and C1r
 XSdet det pre det_ref vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ 2.6 to 4 kohm at slow_cold, about 1.3 ns against C2 and the demodulator load
 

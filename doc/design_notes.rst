@@ -629,6 +629,6 @@ Open items
 - The extracted capacitance is 48 to 107 fF on each stage output, 21 to 44 fF on each coupling
   node and 143 to 262 fF on each control line (cell wiring included, CI run of 74454dd), against
   the plan's 15, 10 and 60 fF of wiring. The gain still meets the plan's 38 dB at slow_cold.
-- The strip is 0.065 mm^2 against the plan's 0.05 mm^2. Each coupling pair stands in the row
+- The strip is 0.068 mm^2 against the plan's 0.05 mm^2. Each coupling pair stands in the row
   between two stages, and the Rf meanders make every stage about 112 um tall, so the row is long
   and half empty around the capacitors.

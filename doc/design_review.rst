@@ -554,11 +554,17 @@ slot 3 at slow_cold. Trial edits of a copy of the extracted netlist separated th
        crossed-corner record has the figure.
      - make crossed-corners
    * - M5
-     - The strip is 0.065 mm2 against the plan's 0.05 mm2, and the control lines carry 143 to
+     - The strip is 0.068 mm2 against the plan's 0.05 mm2, and the control lines carry 143 to
        262 fF against 60 fF.
      - design note
      - Recorded. The control drivers are sized for the drawn lines.
      - strip area from signoff
+   * - M6
+     - The README claimed recovery from any saturating slot. After a 100 mV, 50 MHz slot a 1 mV,
+       26 MHz symbol decodes wrongly at slow_cold.
+     - document
+     - README states it, and names the overload row's slot.
+     - none
 
 Review of the changed plan (start-up on the drawn strip)
 --------------------------------------------------------
